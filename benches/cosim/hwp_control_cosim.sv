@@ -1,0 +1,24 @@
+`timescale 1ns / 1ps
+
+// d_cosim takes one input vector and one output vector, and lists each from its highest bit.
+module hwp_control_cosim (
+    input  logic [4:0] in_bits,
+    output logic [6:0] out_bits
+);
+
+  hwp_control control (
+      .clk(in_bits[4]),
+      .rst_n(in_bits[3]),
+      .en(in_bits[2]),
+      .mode(in_bits[1]),
+      .bs(in_bits[0]),
+      .drv(out_bits[6]),
+      .chop(out_bits[5]),
+      .phi1(out_bits[4]),
+      .phi2(out_bits[3]),
+      .latch(out_bits[2]),
+      .rst(out_bits[1]),
+      .bs_registered(out_bits[0])
+  );
+
+endmodule

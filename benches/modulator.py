@@ -1,0 +1,128 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from benches import spicerun  # noqa: E402
+from model import bridge, modulator, rawfile  # noqa: E402
+
+STEP = 1 / 6e6
+PERIOD = 12 * STEP
+CYCLES = 40
+INT1_HEADROOM = 0.25
+INT2_HEADROOM = 0.30
+
+
+def crossings(time, signal, level, rising):
+    above = signal > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    index = index[above[index + 1] == rising]
+    return time[index] + (level - signal[index]) * (time[index + 1] - time[index]) / (signal[index + 1] - signal[index])
+
+
+def release(record, vdd):
+    falls = crossings(record["time"], record["v(rst)"], vdd / 2, rising=False)
+    if not len(falls):
+        raise SystemExit("RST never fell")
+    return falls[-1]
+
+
+def at(record, name, moments):
+    return np.interp(moments, record["time"], record[name])
+
+
+def references(record, start, windows, vdd):
+    """1 where window k (1 to windows) used the 60 degree reference, read from the registered decision."""
+    return (at(record, "v(bsr)", start + (np.arange(1, windows + 1) - 1) * PERIOD + 3.5 * STEP) > vdd / 2).astype(int)
+
+
+def bridge_charges(record, vdd):
+    rises = crossings(record["time"], record["v(drvp)"], vdd / 2, rising=True)
+    if len(rises) < 3:
+        raise SystemExit("the drive ran fewer than three cycles")
+    current = (record["i(vcurrent_p)"] - record["i(vcurrent_n)"]) / 2
+    return bridge.demodulated_charges(record["time"], current, rises[-2], STEP)
+
+
+def integrator_fit(record, vdd):
+    """The modulator's parameters from the open-loop run with its fixed reference sequence."""
+    start = release(record, vdd)
+    windows = int((record["time"][-1] - start - 4 * STEP) // PERIOD)
+    if windows < 8:
+        raise SystemExit(f"the open-loop run holds {windows} windows after RST, fewer than 8")
+    moments = start + np.arange(windows + 1) * PERIOD
+    v1 = at(record, "v(xtop.v1p)", moments) - at(record, "v(xtop.v1n)", moments)
+    # v2 after the PHI2 transfer, before LATCH rises
+    v2 = at(record, "v(xtop.op)", moments + 1.9 * STEP) - at(record, "v(xtop.on)", moments + 1.9 * STEP)
+    used = references(record, start, windows, vdd)
+    if used.all() or not used.any():
+        raise SystemExit("the open-loop run used one reference only")
+    return modulator.fit_windows(v1, v2, used)
+
+
+def closed_loop(record, vdd):
+    start = release(record, vdd)
+    end = start + CYCLES * PERIOD
+    if record["time"][-1] < end + 4 * STEP:
+        raise SystemExit("the closed-loop run ends before the last decision")
+    bits = references(record, start + PERIOD, CYCLES, vdd)
+    window = record["time"] >= start
+    rail = record["v(vdd)"][window]
+    margins = {}
+    for name, nodes, headroom in (("int1", ("v(xtop.v1p)", "v(xtop.v1n)"), INT1_HEADROOM),
+                                  ("int2", ("v(xtop.op)", "v(xtop.on)"), INT2_HEADROOM)):
+        levels = np.stack([record[node][window] for node in nodes])
+        margins[name] = min((levels - headroom).min(), (rail - headroom - levels).min())
+    common = (at(record, "v(xtop.xcore.inp)", [start + PERIOD, end]) + at(record, "v(xtop.xcore.inn)", [start + PERIOD, end])) / 2
+    return bits, margins, common
+
+
+def main():
+    signoff = spicerun.environment()
+    folder, vdd = Path(signoff["dir"]), float(signoff["vdd"])
+    spicerun.link_logic(folder)
+    decks = {name: spicerun.write_deck(folder, name, ["modulator/harness.cir", f"modulator/{name}.cir"])
+             for name in ("closed", "open", "bridge")}
+    running = {name: spicerun.start(deck) for name, deck in decks.items()}
+    for name, process in running.items():
+        spicerun.finish(process, decks[name])
+    records = {name: rawfile.read(folder / f"{name}.raw") for name in decks}
+
+    # model parameters from the block runs
+    charges = bridge_charges(records["bridge"], vdd)
+    parameters = integrator_fit(records["open"], vdd)
+    steps = {2: parameters.step_60, 4: parameters.step_120}
+    gain, edge_charge = modulator.fit_integrator(charges, steps)
+    model = modulator.run(parameters, CYCLES)
+
+    # whole circuit
+    bits, margins, common = closed_loop(records["closed"], vdd)
+    print(f"mu_bridge = {bridge.balance(charges):.5f}")
+    print(f"charge_60_pc = {charges[2] * 1e12:.5f}")
+    print(f"charge_120_pc = {charges[4] * 1e12:.5f}")
+    print(f"step_60_mv = {steps[2] * 1e3:.3f}")
+    print(f"step_120_mv = {steps[4] * 1e3:.3f}")
+    print(f"int1_gain_v_per_pc = {gain * 1e-12:.5f}")
+    print(f"edge_charge_fc = {edge_charge * 1e15:.3f}")
+    print(f"int1_leak = {parameters.int1_leak:.5f}")
+    print(f"int2_gain = {parameters.int2_gain:.4f}")
+    print(f"int2_leak = {parameters.int2_leak:.5f}")
+    print(f"ones_model = {model.bits.sum()}")
+    print(f"ones_circuit = {bits.sum()}")
+    print(f"ones_error = {abs(int(bits.sum()) - int(model.bits.sum()))}")
+    print(f"int1_margin_mv = {margins['int1'] * 1e3:.1f}")
+    print(f"int2_margin_mv = {margins['int2'] * 1e3:.1f}")
+    print(f"model_int1_peak_mv = {np.abs(model.v1).max() * 1e3:.1f}")
+    print(f"model_int2_peak_mv = {np.abs(model.v2).max() * 1e3:.1f}")
+    print(f"vg_common_after_reset_v = {common[0]:.4f}")
+    print(f"vg_common_at_end_v = {common[1]:.4f}")
+    print(f"vg_common_drift_mv = {(common[1] - common[0]) * 1e3:.2f}")
+    print("bits_circuit: " + "".join(map(str, bits)))
+    print("bits_model: " + "".join(map(str, model.bits)))
+    spicerun.print_cpu_time()
+
+
+if __name__ == "__main__":
+    main()

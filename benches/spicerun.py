@@ -1,0 +1,81 @@
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|interrupted due to error|Timestep too small|"
+                   r"no such command|Unable to open input file|^Too (few|many) parameters", re.M)
+
+
+def environment():
+    """The sign-off tool's corner, files and folder for a command bench."""
+    names = ("DIR", "HEADER", "NETLIST", "VDD", "CORNER")
+    missing = [name for name in names if not os.environ.get(f"SIGNOFF_{name}")]
+    if missing:
+        sys.exit(f"not run by signoff: SIGNOFF_{missing[0]} is unset")
+    return {name.lower(): os.environ[f"SIGNOFF_{name}"] for name in names}
+
+
+def write_deck(folder, name, body, levels=("hwp_core", "hwp_top"), extra=()):
+    """A deck with the corner's models, the signed-off leaf cells, the project's upper levels and a body."""
+    signoff = environment()
+    folder = Path(folder)
+    lines = [f"{name} at {signoff['corner']}", f'.include "{signoff["header"]}"', f'.include "{signoff["netlist"]}"']
+    lines += [f'.include "{ROOT / "cells" / (level + ".spice")}"' for level in levels]
+    lines += [f'.include "{path}"' for path in extra]
+    lines += [f'.include "{ROOT / "benches" / part}"' for part in body]
+    lines.append(".end")
+    deck = folder / f"{name}.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    return deck
+
+
+def kit_cells(netlist, folder):
+    """The kit cells that a netlist instantiates and the sign-off netlist lacks, as one include file."""
+    library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    text = library.read_text()
+    known = set(re.findall(r"(?im)^\.subckt\s+(\S+)", Path(environment()["netlist"]).read_text()))
+    wanted = sorted(set(re.findall(r"(?m)\s(sky130_fd_sc_hd__\w+)\s*$", Path(netlist).read_text())) - known)
+    parts = []
+    for name in wanted:
+        found = re.search(rf"(?ims)^\.subckt\s+{name}\s.*?^\.ends", text)
+        if not found:
+            sys.exit(f"{name} is not in the kit's cell library")
+        parts.append(found[0])
+    path = Path(folder) / "kit_cells.spice"
+    path.write_text("\n".join(parts) + "\n")
+    return path
+
+
+def link_logic(folder):
+    """d_cosim loads the compiled control from the run folder, where ngspice cannot garble its path."""
+    compiled = ROOT / "build" / "cosim" / "hwp_control"
+    if not compiled.is_file():
+        sys.exit(f"{compiled} is missing: run make first")
+    place = Path(folder) / "hwp_control"
+    place.unlink(missing_ok=True)
+    place.symlink_to(compiled)
+
+
+def start(deck):
+    log = open(deck.with_suffix(".log"), "w")
+    return subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=log, stderr=subprocess.STDOUT)
+
+
+def finish(process, deck):
+    """Wait for one ngspice run and fail on any sign that its results are worthless."""
+    code = process.wait()
+    text = deck.with_suffix(".log").read_text(errors="replace")
+    found = ERROR.search(text)
+    if code or found:
+        sys.exit(f"ngspice failed on {deck.name} (exit {code}): {found[0].strip() if found else 'see its log'}")
+    return text
+
+
+def print_cpu_time():
+    """Processor time of every ngspice run that this bench started."""
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_seconds = {used.ru_utime + used.ru_stime:.1f}")

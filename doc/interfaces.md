@@ -1,0 +1,50 @@
+# Block interfaces
+
+Port orders of the leaf cells. Each leaf is one file, cells/NAME.spice, holding `.subckt NAME` with these ports.
+The logic's outputs reach the analog blocks through kit cells (sky130_fd_sc_hd) simulated as transistors.
+
+| Cell | Ports |
+|---|---|
+| hwp_bias | VDD VSS IOPAMP IOTA2 VCM_IN VCM_OUT |
+| hwp_drive | VDD VSS CLK DRV CHOP DRVP DRVN CHOPP CHOPN |
+| hwp_bridge | VSS DRVP DRVN INP INN |
+| hwp_opamp | VDD VSS INP INN OUTP OUTN VCM_OUT IBIAS |
+| hwp_chopper | VDD VSS CHOPP CHOPN INP INN OUTP OUTN C1I C1O C2I C2O |
+| hwp_cint | VDD VSS C1I C1O C2I C2O INP INN OUTP OUTN VCM_IN RST RSTB |
+| hwp_ota2 | VDD VSS INP INN OUTP OUTN VCM_OUT PHI1 PHI1B PHI2 PHI2B IBIAS |
+| hwp_int2 | VDD VSS V1P V1N GP GN OP ON HP HN VCM_IN VCM_OUT PHI1 PHI1B PHI2 PHI2B RST RSTB |
+| hwp_comparator | VDD VSS LATCH INP INN FFP FFN BS BSB |
+
+## Signals
+
+| Signal | Meaning |
+|---|---|
+| IOPAMP, IOTA2 | bias currents sunk by hwp_bias (NMOS mirror drains); each consumer holds the diode-connected PMOS at its pin |
+| VCM_IN | 0.55 V nominal, level of the virtual grounds and of the OTA2 inputs |
+| VCM_OUT | VDD/2, output common mode of both amplifiers |
+| DRV, CHOP | logic-level drive and reference from the control, retimed in hwp_drive on the falling CLK edge |
+| DRVP, DRVN | bridge drive, DRVP = DRV |
+| CHOPP, CHOPN | retimed reference and its complement, on the drive supply |
+| C1I, C1O, C2I, C2O | plates of the two integrating capacitors, I on the virtual-ground side and O on the op-amp output side |
+| GP, GN, OP, ON | OTA2 inputs (virtual grounds) and outputs |
+| HP, HN | int1 output held on the feed-forward capacitors from the end of PHI1 |
+
+## Conventions
+
+The op-amp gives OUTP - OUTN = A (INP - INN); Cint therefore connects INP to OUTN and INN to OUTP.
+With CHOPP low, capacitor 1 sits between INP and OUTN and capacitor 2 between INN and OUTP; with CHOPP high they are exchanged, plate for plate (C1I on INN, C1O on OUTP, C2I on INP, C2O on OUTN).
+The comparator gives BS = 1 when (INP - INN) + (FFP - FFN) x a > 0, with a the feed-forward weight set by its two input pairs.
+
+## Bias currents
+
+| Pin | Current at tt | Tracks |
+|---|---|---|
+| IOPAMP | 5 uA sunk | constant gm on res_generic_po, so gm of a pfet_01v8_lvt at the bias core's current density follows 1/R_WB |
+| IOTA2 | 2 uA sunk | the same |
+
+## Timing
+
+A drive cycle is 12 CLK periods (steps 0 to 11, 167 ns each); the control changes its outputs on the rising CLK edge.
+DRV is high in steps 0 to 5, CHOP in steps p to p+5 (p = 2 or 4), PHI1 in 8 to 10, PHI2 in 0, LATCH rises at step 1 and falls at step 7, RST is held for three cycles and falls at the end of step 10.
+hwp_drive retimes DRV and CHOP on the falling CLK edge, so the bridge and the chopper run half a step behind PHI1, PHI2 and LATCH.
+int1 is therefore sampled (PHI1 falling) half a step after the reference has fallen, and BS is registered at the rising edge that starts step 2.
