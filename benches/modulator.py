@@ -35,7 +35,8 @@ def at(record, name, moments):
 
 def references(record, start, windows, vdd):
     """1 where window k (1 to windows) used the 60 degree reference, read from the registered decision."""
-    return (at(record, "v(bsr)", start + (np.arange(1, windows + 1) - 1) * PERIOD + 3.5 * STEP) > vdd / 2).astype(int)
+    # the decision is registered 2.5 steps after each sampling instant
+    return (at(record, "v(bsr)", start + (np.arange(1, windows + 1) - 1) * PERIOD + 3 * STEP) > vdd / 2).astype(int)
 
 
 def bridge_charges(record, vdd):
@@ -54,8 +55,8 @@ def integrator_fit(record, vdd):
         raise SystemExit(f"the open-loop run holds {windows} windows after RST, fewer than 8")
     moments = start + np.arange(windows + 1) * PERIOD
     v1 = at(record, "v(xtop.v1p)", moments) - at(record, "v(xtop.v1n)", moments)
-    # v2 after the PHI2 transfer, before LATCH rises
-    v2 = at(record, "v(xtop.op)", moments + 1.9 * STEP) - at(record, "v(xtop.on)", moments + 1.9 * STEP)
+    # v2 after the PHI2 transfer (0.5 to 1.5 steps after the sample), before LATCH rises
+    v2 = at(record, "v(xtop.op)", moments + 1.4 * STEP) - at(record, "v(xtop.on)", moments + 1.4 * STEP)
     used = references(record, start, windows, vdd)
     if used.all() or not used.any():
         raise SystemExit("the open-loop run used one reference only")

@@ -11,7 +11,7 @@ from benches.modulator import STEP, crossings  # noqa: E402
 from model import rawfile  # noqa: E402
 
 EDGE = 0.2e-9
-RESET_EDGE = 36  # RST falls at this CLK edge, the end of step 10 of the third cycle
+RESET_EDGE = 36.5  # RST falls here, in CLK periods: the falling edge in step 11 of the third cycle, as the control does
 WINDOWS = 20
 RIPPLE_START = 5e-6
 DELAYS = (0.0, 12.5e-9, 25e-9, 37.5e-9)
@@ -22,7 +22,7 @@ NULL_LIMIT = 0.002
 def logic_wave(high):
     """PWL points of a logic signal that is high over the CLK steps for which high(index) holds."""
     points, level = [(0.0, 0.0)], 0
-    for index in range(RESET_EDGE + 12 * WINDOWS + 6):
+    for index in range(int(RESET_EDGE) + 12 * WINDOWS + 6):
         wanted = int(high(index))
         if wanted != level:
             time = index * STEP + 0.3e-9
@@ -56,13 +56,13 @@ def cases():
 
 def body(folder, index, delay, phase, repeat):
     """One deck: a clean copy and a rippled copy of hwp_core, run clean, rippled and, with mismatch, clean again."""
-    lines = [".param tstep=166.6667n ripple=0", ".options reltol=1e-4",
+    lines = [".param tstep=166.6667n ripple=0", ".options reltol=1e-4 klu",
              "vclock clock_source 0 pulse(0 {vdd} 0 0.2n 0.2n {0.5*tstep-0.2n} {tstep})",
              "xclock clock_source 0 0 vdd_bench vdd_bench clk sky130_fd_sc_hd__clkbuf_4",
              "vbench vdd_bench 0 {vdd}",
              f"vdrive drv 0 pwl({logic_wave(drive)})",
              f"vreference chop 0 pwl({logic_wave(reference)})",
-             f"vreset rst 0 pwl({logic_wave(lambda index: index < RESET_EDGE)})"]
+             f"vreset rst 0 pwl(0 {{vdd}} {RESET_EDGE * STEP:.10e} {{vdd}} {RESET_EDGE * STEP + EDGE:.10e} 0)"]
     saved = []
     for name in ("clean", "rippled"):
         lines.append(f"vsupply_{name} source_{name} 0 {{vdd}}")

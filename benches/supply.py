@@ -10,7 +10,7 @@ from benches.modulator import PERIOD, STEP, crossings, release  # noqa: E402
 from model import rawfile  # noqa: E402
 
 WINDOW_CYCLES = 10
-SKIP_CYCLES = 2
+SKIP_CYCLES = 1
 
 
 def mean_current(record, vdd):
@@ -19,7 +19,7 @@ def mean_current(record, vdd):
     end = start + WINDOW_CYCLES * PERIOD
     if record["time"][-1] < end:
         raise SystemExit("the run ends before its averaging window")
-    for name in ("v(drv)", "v(xtop.xcore.xdrive.chopp)", "v(latch)"):
+    for name in ("v(drv)", "v(xtop.xcore.chopp)", "v(latch)"):
         edges = crossings(record["time"], record[name], vdd / 2, rising=True)
         count = np.count_nonzero((edges > start) & (edges < end))
         if count < WINDOW_CYCLES - 1:

@@ -36,20 +36,24 @@ its fix and the test or run that covers it. Findings from a second reading of th
      - blocker
      - hwp_drive runs on VDRV, filtered from VDD by a kit resistor and capacitor, and retimes DRV and CHOP with kit
        flip-flops on VDRV.
-     - psr bench: worst of ripple delays 0, 12.5, 25 and 37.5 ns with ground ripple in phase and in antiphase, at
-       every corner; it prints the change of the DRV-to-CHOP delay under ripple (skew_change_ps).
+     - psr bench with HWP_PSR_CASES=all (make psr-all): worst of ripple delays 0, 12.5, 25 and 37.5 ns with ground
+       ripple in phase and in antiphase, at every corner; it prints the change of the DRV-to-CHOP delay under ripple
+       (skew_change_ps). CI runs the first of these cases only, for its processor time, so the psr rows stay pending.
    * - R4
      - 0.02 degrees is 1.9 to 2.8 fC a cycle, below the accuracy of two separate runs at the default reltol.
      - major
-     - One psr deck holds a clean hwp_core and the rippled ones, with one CLK and one reference sequence, at
-       reltol 1e-4.
-     - psr bench prints null_deg, held under 0.002 degrees by a goal in signoff/hacwienphase.toml.
+     - Each psr deck holds a clean hwp_core and a rippled one, with one CLK and one reference sequence, at
+       reltol 1e-4; each ripple case has its deck.
+     - psr bench prints null_deg and fails when it exceeds 0.002 degrees. The goal on it in
+       signoff/hacwienphase.toml cannot be judged, because goals read only the figures of rows; it stands in
+       signoff/pending with that reason.
    * - R5
      - The supply-rejection runs could take 10 to 35 minutes each.
      - major
      - The psr deck holds hwp_core and its kit-cell buffers with a fixed reference sequence; planted circuit faults
        aim at AC rows.
-     - CI prints each bench's CPU time from the sign-off report.
+     - CI prints each bench's processor time from the run logs (.ci/cpu_time.py). The psr runs of the first circuit
+       cost about 11 processor minutes for each pair of copies and ripple state, so CI runs one ripple case.
    * - R6
      - The supply budget left out the logic, which reaches 80 uA with about 100 flip-flops at 6 MHz.
      - major
@@ -75,9 +79,10 @@ its fix and the test or run that covers it. Findings from a second reading of th
      - With mismatch, a clean and a rippled copy of hwp_core differ by more than the limit with no ripple at all,
        so subtracting one from the other measures the copies' mismatch.
      - major
-     - Each psr run simulates the same drawn deck three times (clean, rippled, clean again) and reports the change
-       in the copies' difference; the null is the clean pair without mismatch and the repeated clean run with it.
-     - psr bench (shift_deg, null_deg) at every corner and in the psr_mismatch samples.
+     - Each psr deck is simulated clean, rippled and, in a mismatch sample, clean again, with one mismatch draw, and
+       the bench reports the change in the copies' difference; the null is the clean pair without mismatch and the
+       repeated clean run with it.
+     - psr bench (shift and null_deg) at every corner and in the psr_mismatch samples, one ripple case in CI.
    * - S2
      - A 10-cycle supply run from reset covers only the power-up wait, so the drive, comparator and logic are idle.
      - major

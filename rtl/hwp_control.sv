@@ -30,6 +30,10 @@ module hwp_control (
 
   // fast domain: 6 MHz
   logic [3:0] step;
+  logic       phi1_early;
+  logic       phi1_late;
+  logic       rst_early;
+  logic       rst_late;
   logic [3:0] step_next;
   logic       cycle_clock;
   logic       choice;
@@ -100,24 +104,40 @@ module hwp_control (
       choice <= 1'b1;
       drv <= 1'b0;
       chop <= 1'b0;
-      phi1 <= 1'b0;
+      phi1_early <= 1'b0;
       phi2 <= 1'b0;
       latch <= 1'b0;
-      rst <= 1'b1;
+      rst_early <= 1'b1;
     end else begin
       step <= step_next;
       cycle_clock <= (step_next >= 4'd11) || (step_next <= 4'd4);
       choice <= choice_next;
       drv <= running && (step_next <= 4'd5);
       chop <= running && (step_next >= chop_start) && (step_next <= chop_start + 4'd5);
-      phi1 <= switching && (step_next >= 4'd8) && (step_next <= 4'd10);
+      phi1_early <= switching && (step_next >= 4'd8) && (step_next <= 4'd10);
       phi2 <= switching && (step_next == 4'd0);
       latch <= switching && (step_next >= 4'd1) && (step_next <= 4'd6);
-      if (step_next == 4'd11) rst <= (state_next == RESET) || (state_next == WAIT);
+      if (step_next == 4'd11) rst_early <= (state_next == RESET) || (state_next == WAIT);
     end
   end
 
   assign bs_registered = choice;
+
+  // sampling instant
+  // PHI1 and RST fall at the falling edge in step 11, one step after the 120 degree reference has fallen on the
+  // retimed drive, so the first integrator has settled from the reference edge when int1 is sampled and released.
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      phi1_late <= 1'b0;
+      rst_late <= 1'b1;
+    end else begin
+      phi1_late <= phi1_early;
+      rst_late <= rst_early;
+    end
+  end
+
+  assign phi1 = phi1_early | phi1_late;
+  assign rst = rst_early | rst_late;
 
   // slow registers
   always_ff @(posedge cycle_clock or negedge rst_n) begin

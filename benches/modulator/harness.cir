@@ -1,4 +1,5 @@
 .param tstep=166.6667n
+.options klu
 
 * supply
 vsupply vdd_source 0 {vdd}
