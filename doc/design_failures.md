@@ -37,3 +37,11 @@ With nfet_01v8 cascodes the folding node sat at 0.10 V and left the current sink
 ## Bridge drive edges skewed
 
 DRVP and DRVN edges differed by 211 ps at tt and 413 ps at ss_cold, because the kit inverters' PMOS makes rising edges slow and an inv_4 predriver added 182 ps between the paths. inv_2 and inv_12 predrivers and a 24 um output NMOS bring the skew to 49 ps at tt and 83 ps at ss_cold.
+
+## int1 sampled before it settled at ss_cold
+
+The first whole-circuit run at ss_cold counted 13 ones against the model's 6. The 120 degree reference falls half a step before PHI1 on the retimed drive, and at ss_cold the op-amp took about 125 ns to follow the exchange of the integrating capacitors, so int2 and the model's fit both saw v1 mid-step, which the fit read as a 25 % leak. PHI1 and RST now fall at the falling CLK edge in step 11, a whole step after the reference edge, and PHI2 starts half a step later.
+
+## Supply bench too slow for CI
+
+The supply bench with the synthesised control as kit cells did not finish within 40 minutes. The 137 kit cells put about 1400 transistors in the deck, ten times the analog part's cost for each Newton iteration. KLU in place of the default sparse solver halved the cost of an iteration, and the run now ends one cycle after its averaging window.
