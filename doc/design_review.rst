@@ -52,8 +52,9 @@ its fix and the test or run that covers it. Findings from a second reading of th
      - major
      - The psr deck holds hwp_core and its kit-cell buffers with a fixed reference sequence; planted circuit faults
        aim at AC rows.
-     - CI prints each bench's processor time from the run logs (.ci/cpu_time.py). The psr runs of the first circuit
-       cost about 11 processor minutes for each pair of copies and ripple state, so CI runs one ripple case.
+     - CI prints each bench's processor time from the run logs (.ci/cpu_time.py). In the sign-off run of the first
+       circuit each psr simulation of a pair of copies took about 6 processor minutes, and the whole run 208
+       processor minutes and 51 minutes on 8 cores, so CI runs one ripple case of the eight.
    * - R6
      - The supply budget left out the logic, which reaches 80 uA with about 100 flip-flops at 6 MHz.
      - major

@@ -27,7 +27,34 @@ The circuit is hand-written SPICE in cells/, one block a file, with each device'
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from the schematic (no block is drawn yet), with junction areas and estimated wire loads, in the `signoff run` of .ci/run on a clean clone of commit 4b37db2, except where the run is named otherwise. The model's figures are its own and are labelled so. signoff/pending lists every row that is not met or not built, with its reason.
+
+| Row | Limit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|
+| First op-amp loop, GBW | at least 8 MHz | 15.6 | 11.0 | 18.0 | schematic |
+| First op-amp loop, phase margin | at least 55 deg | 64.7 | 69.9 | 58.5 | schematic |
+| First op-amp CMFB, phase margin | at least 45 deg | 72.2 | 78.3 | 61.5 | schematic |
+| int1 gain drop at 250 mV from the rails | at most 6 dB at ss_cold | 3.6 (1) | 4.2 | 4.5 (1) | schematic |
+| int1 input impedance at 500 kHz | at most 1 % of R_WB | 0.76 | 0.91 | 0.74 | schematic |
+| OTA2 loop, phase margin | at least 55 deg | 90.7 | 95.9 | 89.6 | schematic |
+| OTA2 CMFB, phase margin | at least 45 deg | 75.2 | 73.4 | 76.2 | schematic |
+| Bias start-up, settling after VDD reaches 1.62 V | at most 20 us | 0 | 0 | 0 | schematic |
+| Modulator, ones count against the model over 40 cycles | at most 2 | 0 (19 and 19) | 1 (13 and 12) | 0 (24 and 24) | schematic and model |
+| Modulator, int1 margin to its linear range | at least 0 mV | 458 | 351 | 519 | schematic |
+| Modulator, int2 margin to its linear range | at least 0 mV | 457 | 329 | 499 | schematic |
+| Virtual-ground level one cycle after RST, and drift to cycle 40 | none (0.55 V nominal) | 0.550 V, +0.6 mV | 0.498 V, -4.5 mV | 0.606 V, -1.2 mV | schematic |
+| Supply rejection, one of eight ripple cases (delay 0, ground in phase) | at most 0.02 deg (row not measured) | 0.013 | 0.025 | 0.003 (2) | schematic |
+| Supply rejection with mismatch, one ripple case, five samples | at most 0.02 deg (row not measured) | 0.006 to 0.024 | | | schematic |
+| Supply current, synthesised control on transistors | at most 80 uA | 69.9 (68.3 with the control in d_cosim) | | | schematic |
+| Resolution, precise and fast; inaccuracy; FoM | 5 mK, 25 mK; 0.5 C; 15 pJ K^2 | not built | | | model |
+| Logic bench, reset test, flow | | not built | | | |
+
+(1) From `signoff sim signoff/hacwienphase.toml int1_swing --corner tt` (and ff_hot) on the same circuit; the row is held at ss_cold only.
+(2) The psr bench exits with an error at ff_hot because its null case, two identical copies on clean rails, reads 0.059 degrees there, above the 0.002 degrees that the deck must resolve.
+
+The plot below shows the whole-circuit run at tt from the same sign-off run (made by doc/plots/plot_modulator.py from its closed-loop raw file): the first and second integrator outputs and the bitstream over the 40 counted cycles.
+
+![Modulator at tt](doc/plots/modulator_tt.png)
 
 ## Use
 

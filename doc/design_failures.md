@@ -45,3 +45,7 @@ The first whole-circuit run at ss_cold counted 13 ones against the model's 6. Th
 ## Supply bench too slow for CI
 
 The supply bench with the synthesised control as kit cells did not finish within 40 minutes. The 137 kit cells put about 1400 transistors in the deck, ten times the analog part's cost for each Newton iteration. KLU in place of the default sparse solver halved the cost of an iteration, and the run now ends one cycle after its averaging window.
+
+## Control buffers shorted by case folding
+
+The first supply run with the control as kit cells never released RST: the net read 1.28 V, and LATCH never rose. In hwp_top the buffered copies of the control inputs were named rst, phi1, phi2 and latch, and ngspice folds case, so each kit buffer had its input tied to its output. d_cosim's ideal bridges had overpowered the buffers in every earlier run. The buffered nets are now named reset, phase1, phase2 and strobe, and the same fault was removed from the psr bench's copy of hwp_core.
