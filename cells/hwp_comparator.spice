@@ -8,7 +8,7 @@
 XMT TAIL LATCH VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * input pairs sharing the tail
-* int2 outputs; 2 x 0.3 um keeps the offset near 5 mV sigma with small kickback
+* int2 outputs; 2 x 0.3 um gives about 11 mV of offset sigma (12 seeds at tt), which the integrators shape, with small kickback
 XM1 DP INP TAIL VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM2 DN INN TAIL VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * held int1 outputs, same length so that gm scales with width

@@ -45,12 +45,15 @@ All figures below come from the schematic (no block is drawn yet), with junction
 | Virtual-ground level one cycle after RST, and drift to cycle 40 | none (0.55 V nominal) | 0.550 V, +0.6 mV | 0.498 V, -4.5 mV | 0.606 V, -1.2 mV | schematic |
 | Supply rejection, one of eight ripple cases (delay 0, ground in phase) | at most 0.02 deg (row not measured) | 0.013 | 0.025 | 0.003 (2) | schematic |
 | Supply rejection with mismatch, one ripple case, five samples | at most 0.02 deg (row not measured) | 0.006 to 0.024 | | | schematic |
-| Supply current, synthesised control on transistors | at most 80 uA | 69.9 (68.3 with the control in d_cosim) | | | schematic |
+| Supply current, synthesised control on transistors | at most 80 uA at tt | 69.9 (68.3 with the control in d_cosim) | 49.8 (3) | 109 (3) | schematic |
 | Resolution, precise and fast; inaccuracy; FoM | 5 mK, 25 mK; 0.5 C; 15 pJ K^2 | not built | | | model |
 | Logic bench, reset test, flow | | not built | | | |
 
 (1) From `signoff sim signoff/hacwienphase.toml int1_swing --corner tt` (and ff_hot) on the same circuit; the row is held at ss_cold only.
+
 (2) The psr bench exits with an error at ff_hot because its null case, two identical copies on clean rails, reads 0.059 degrees there, above the 0.002 degrees that the deck must resolve.
+
+(3) From `signoff sim signoff/hacwienphase.toml supply` at that corner on the same circuit; the row is held at tt only. At ff_hot the bias currents, which follow 1/R, and leakage raise the current.
 
 The plot below shows the whole-circuit run at tt from the same sign-off run (made by doc/plots/plot_modulator.py from its closed-loop raw file): the first and second integrator outputs and the bitstream over the 40 counted cycles.
 
