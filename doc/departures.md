@@ -1,6 +1,6 @@
 # Departures from the plan
 
-The first circuit follows the architecture as fixed by its design review, with the departures below.
+The first circuit follows the architecture as fixed by its design review, with the departures below. The VCM_IN levels are the bias string's ratio times VDD, read on the schematic by the bias_start bench in the sign-off run of .ci/run at c39382a (0.550, 0.495 and 0.605 V at tt, ss_cold and ff_hot); the bias current, 6.99 uA at tt, is from the same bench.
 
 | Topic | Plan | Built | Reason |
 |---|---|---|---|

@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry records what failed on the way to the first circuit, its cause and its fix.
+Each entry records what failed on the way to the first circuit, its cause and its fix. Every figure here comes from a simulation of the schematic: the whole-circuit figures from `signoff sim` runs of the modulator and supply benches before the fix, the block figures from scratch decks of the block at the corner named. None comes from the model or an extracted layout.
 
 ## Integrator outputs reset onto VCM_OUT
 
