@@ -7,9 +7,9 @@ PYTHON ?= python3
 # Yosys's abc hangs where TMPDIR is long.
 export TMPDIR = /tmp
 
-.PHONY: all test signoff clean psr-all
+.PHONY: all layout test signoff clean psr-sweep crossed-corners
 
-all: build/cosim/hwp_control build/synth/hwp_control.spice
+all: build/cosim/hwp_control build/synth/hwp_control.spice build/core/hwp_core.spice layout
 
 # control logic for d_cosim
 build/cosim/hwp_control: benches/cosim/hwp_control_cosim.sv rtl/hwp_control.sv
@@ -27,6 +27,23 @@ build/synth/hwp_control.json: rtl/hwp_control.sv
 build/synth/hwp_control.spice: build/synth/hwp_control.json rtl/spice_netlist.py
 	$(PYTHON) rtl/spice_netlist.py $< $(KIT_SPICE) $@
 
+# drawn leaves, each written only when clean in Magic's full rules
+# Magic runs in build/layout, so that its own files land there; errors go to stderr, the rest to magic.log.
+DRAWN = hwp_bridge hwp_cint hwp_bias hwp_chopper
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(DRAWN:%=build/layout/%.gds)
+
+$(DRAWN:%=build/layout/%.gds) &: layout/hwp_core.tcl
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/hwp_core.tcl < /dev/null > magic.log
+
+# the core's schematic with its leaves, for the core's own configuration
+CORE_LEAVES = hwp_bias hwp_bridge hwp_opamp hwp_chopper hwp_cint
+build/core/hwp_core.spice: $(CORE_LEAVES:%=cells/%.spice) cells/hwp_core.spice
+	mkdir -p $(@D)
+	cat $^ > $@
+
 test: all
 	$(PYTHON) -m pytest -q tests
 
@@ -36,9 +53,29 @@ signoff: all
 clean:
 	rm -rf build
 
-# all eight ripple cases of the supply-rejection bench, at each corner; too long for CI
-psr-all: all
-	for corner in tt ss_cold ff_hot; do \
-	  HWP_PSR_CASES=all signoff sim signoff/hacwienphase.toml psr --corner $$corner --out build/psr-all/$$corner -j 1 \
-	    | tee build/psr-all-$$corner.log; \
-	done
+# every ripple timing of the psr bench at each corner and in each mismatch sample; too long for CI
+# It records the results in doc/psr_sweep.md and the worst timings, which CI runs, in benches/psr/worst.csv.
+psr-sweep: all
+	rm -rf build/psr-sweep
+	HWP_PSR_SWEEP=1 HWP_PSR_JOBS=4 signoff sim signoff/hacwienphase.toml psr --corner tt,ss_cold,ff_hot \
+	  --out build/psr-sweep -j 2 | tee build/psr-sweep.log
+	$(PYTHON) benches/psr/record_sweep.py build/psr-sweep "make psr-sweep at commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with uncommitted changes')"
+
+# each block's shortest bench and the modulator at four crossed corners, outside CI, into build/crossed/table.md
+# MODULATOR_CORNERS=a,b narrows the modulator, which takes about 20 processor minutes a corner.
+crossed-corners: all
+	mkdir -p build/crossed
+	signoff validate benches/crossed/hacwienphase_crossed.toml
+	$(PYTHON) benches/crossed/table.py --name \
+	  "make crossed-corners$${MODULATOR_CORNERS:+ MODULATOR_CORNERS=$$MODULATOR_CORNERS}" > build/crossed/name.txt
+	status=0; corners=ss_hot,ff_cold,ss_cold_passives_low,ff_hot_passives_high; \
+	signoff sim benches/crossed/hacwienphase_crossed.toml opamp_loop opamp_cmloop int1_zin int1_swing ota2_loop \
+	  ota2_cmloop bias_start --corner $$corners --out build/crossed/blocks -j 2 > build/crossed/blocks.log 2>&1 \
+	  || status=1; \
+	cat build/crossed/blocks.log; \
+	signoff sim benches/crossed/hacwienphase_crossed.toml modulator --corner $${MODULATOR_CORNERS:-$$corners} \
+	  --out build/crossed/modulator -j 1 > build/crossed/modulator.log 2>&1 || status=1; \
+	cat build/crossed/modulator.log; \
+	$(PYTHON) benches/crossed/table.py benches/crossed/hacwienphase_crossed.toml build/crossed/name.txt \
+	  build/crossed/blocks.log build/crossed/modulator.log > build/crossed/table.md || status=1; \
+	cat build/crossed/table.md; exit $$status

@@ -18,11 +18,13 @@ xinvrst logic_high 0 0 vdd vdd rst sky130_fd_sc_hd__inv_1
 xinvrstb 0 0 0 vdd vdd rstb sky130_fd_sc_hd__inv_1
 xchopper vdd 0 chopp chopn inp inn outp outn c1i c1o c2i c2o hwp_chopper
 xcint vdd 0 c1i c1o c2i c2o inp inn outp outn vcm_in rst rstb hwp_cint
-xopamp vdd 0 inp inn outp outn vcm_out iopamp hwp_opamp
+xopamp vdd 0 inp inn outp outn vcm_out iopamp rst rstb hwp_opamp
 
 * next stage and routing on the outputs
-cloadp outp 0 2.5p
-cloadn outn 0 2.5p
+* During the int1 sample each output carries int2's sampling and feed-forward capacitors (0.2 and 0.5 pF), their
+* switches and the wire to int2; 1 pF holds that with a margin. The integrating capacitors' plates are in the cells.
+cloadp outp 0 1p
+cloadn outn 0 1p
 
 * reset-state DC levels, open at 500 kHz
 * The outputs are tied to each other: vcm_out is the CMFB's own reference on a weak divider.
@@ -47,8 +49,10 @@ xrwb8 rwb7 0 sky130_fd_pr__res_generic_po w=1 l=156.7
 
 .control
 set num_threads=1
-save inp inn i(vrwb)
+save inp inn i(vrwb) i(vsupply)
 op
+let isupply_ua = -i(vsupply)*1e6
+echo "bench_supply_ua = $&isupply_ua"
 let rwb = -1/i(vrwb)
 let rwb_kohm = rwb/1e3
 echo "rwb_kohm = $&rwb_kohm"

@@ -8,25 +8,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches import spicerun  # noqa: E402
 from model import bridge, modulator, rawfile  # noqa: E402
 
-STEP = 1 / 6e6
-PERIOD = 12 * STEP
+STEP = spicerun.STEP
+PERIOD = spicerun.PERIOD
 CYCLES = 40
 INT1_HEADROOM = 0.25
 INT2_HEADROOM = 0.30
-
-
-def crossings(time, signal, level, rising):
-    above = signal > level
-    index = np.nonzero(above[1:] != above[:-1])[0]
-    index = index[above[index + 1] == rising]
-    return time[index] + (level - signal[index]) * (time[index + 1] - time[index]) / (signal[index + 1] - signal[index])
-
-
-def release(record, vdd):
-    falls = crossings(record["time"], record["v(rst)"], vdd / 2, rising=False)
-    if not len(falls):
-        raise SystemExit("RST never fell")
-    return falls[-1]
 
 
 def at(record, name, moments):
@@ -40,7 +26,7 @@ def references(record, start, windows, vdd):
 
 
 def bridge_charges(record, vdd):
-    rises = crossings(record["time"], record["v(drvp)"], vdd / 2, rising=True)
+    rises = spicerun.crossings(record["time"], record["v(drvp)"], vdd / 2, rising=True)
     if len(rises) < 3:
         raise SystemExit("the drive ran fewer than three cycles")
     current = (record["i(vcurrent_p)"] - record["i(vcurrent_n)"]) / 2
@@ -49,7 +35,7 @@ def bridge_charges(record, vdd):
 
 def integrator_fit(record, vdd):
     """The modulator's parameters from the open-loop run with its fixed reference sequence."""
-    start = release(record, vdd)
+    start = spicerun.release(record, vdd)
     windows = int((record["time"][-1] - start - 4 * STEP) // PERIOD)
     if windows < 8:
         raise SystemExit(f"the open-loop run holds {windows} windows after RST, fewer than 8")
@@ -64,7 +50,7 @@ def integrator_fit(record, vdd):
 
 
 def closed_loop(record, vdd):
-    start = release(record, vdd)
+    start = spicerun.release(record, vdd)
     end = start + CYCLES * PERIOD
     if record["time"][-1] < end + 4 * STEP:
         raise SystemExit("the closed-loop run ends before the last decision")
@@ -76,7 +62,7 @@ def closed_loop(record, vdd):
                                   ("int2", ("v(xtop.op)", "v(xtop.on)"), INT2_HEADROOM)):
         levels = np.stack([record[node][window] for node in nodes])
         margins[name] = min((levels - headroom).min(), (rail - headroom - levels).min())
-    common = (at(record, "v(xtop.xcore.inp)", [start + PERIOD, end]) + at(record, "v(xtop.xcore.inn)", [start + PERIOD, end])) / 2
+    common = (at(record, "v(xtop.vgp)", [start + PERIOD, end]) + at(record, "v(xtop.vgn)", [start + PERIOD, end])) / 2
     return bits, margins, common
 
 

@@ -28,8 +28,10 @@ xchopper vdd 0 chopp chopn inp inn outp outn c1i c1o c2i c2o hwp_chopper
 xcint vdd 0 c1i c1o c2i c2o inp inn outp outn vcm_in rst rstb hwp_cint
 
 * next stage and routing on the outputs
-cloadp outp 0 2.5p
-cloadn outn 0 2.5p
+* During the int1 sample each output carries int2's sampling and feed-forward capacitors (0.2 and 0.5 pF), their
+* switches and the wire to int2; 1 pF holds that with a margin. The integrating capacitors' plates are in the cells.
+cloadp outp 0 1p
+cloadn outn 0 1p
 
 * reset-state DC levels, open at the measured frequencies
 lvgp inp vcm_in 1e9
@@ -41,12 +43,14 @@ lout outp outn 1e9
 * A second, weak and positive CM path runs through Cint, the floating virtual grounds and the tail's output
 * resistance; it stays closed here, so the figure is wrong in sign below about 100 kHz but exact near crossover.
 vref vcm_out vcm_ref dc 0 ac 1
-xopamp vdd 0 inp inn outp outn vcm_ref iopamp hwp_opamp
+xopamp vdd 0 inp inn outp outn vcm_ref iopamp rst rstb hwp_opamp
 
 .control
 set num_threads=1
-save vcm_ref xopamp.cms outp outn
+save vcm_ref xopamp.cms outp outn i(vsupply)
 op
+let isupply_ua = -i(vsupply)*1e6
+echo "bench_supply_ua = $&isupply_ua"
 ac dec 50 10k 1g
 let t = v(xopamp.cms)/(v(vcm_ref)-v(xopamp.cms))
 let tdb = db(t)

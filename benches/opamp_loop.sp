@@ -28,8 +28,10 @@ xchopper vdd 0 chopp chopn vgp vgn outp outn c1i c1o c2i c2o hwp_chopper
 xcint vdd 0 c1i c1o c2i c2o vgp vgn outp outn vcm_in rst rstb hwp_cint
 
 * next stage and routing on the outputs
-cloadp outp 0 2.5p
-cloadn outn 0 2.5p
+* During the int1 sample each output carries int2's sampling and feed-forward capacitors (0.2 and 0.5 pF), their
+* switches and the wire to int2; 1 pF holds that with a margin. The integrating capacitors' plates are in the cells.
+cloadp outp 0 1p
+cloadn outn 0 1p
 
 * reset-state DC levels, open at the measured frequencies
 * The outputs are tied to each other, not to vcm_out: vcm_out is the CMFB's own reference on a weak divider,
@@ -49,7 +51,7 @@ vinjn myn mxn dc 0 ac 0
 vmxn mxn inn 0
 iinjn 0 myn dc 0 ac 0
 
-xopamp vdd 0 inp inn outp outn vcm_out iopamp hwp_opamp
+xopamp vdd 0 inp inn outp outn vcm_out iopamp rst rstb hwp_opamp
 
 .control
 set num_threads=1

@@ -31,6 +31,13 @@ xota2 vdd 0 gp gn op on vcm_out phi1 phi1b phi2 phi2b iota2 hwp_ota2
 xcomparator vdd 0 latch op on hp hn bs bsb hwp_comparator
 xloadbs bs 0 0 vdd vdd bsbuf sky130_fd_sc_hd__buf_1
 
+* comparator's set-reset latch held with BS low in the operating point
+* With LATCH low the StrongARM nodes are reset to VDD and the NOR latch only holds, so the operating point can leave
+* it and the buffer after it at their metastable point, which draws crowbar current. A .nodeset does not hold: where
+* Newton fails, gmin stepping starts from the symmetric solution. The inductor ties BS to VSS at DC, carries only
+* leakage once the latch holds that state (latch_tie_na), and is open at the measured frequencies.
+lholdbs bs 0 1e9
+
 * reset-state DC levels, open at the measured frequencies
 lgp gp vcm_in 1e9
 lgn gn vcm_in 1e9
@@ -50,11 +57,17 @@ iinjn 0 on dc 0 ac 0
 
 .control
 set num_threads=1
-save op on i(vforce) i(vsupply)
+save op on i(vforce) i(vsupply) bs bsb i(lholdbs)
 op
 let isupply_ua = -i(vsupply)*1e6
 let ocm = (v(op)+v(on))/2
 echo "bench_supply_ua = $&isupply_ua"
+let latch_bs_v = v(bs)
+let latch_bsb_v = v(bsb)
+let latch_tie_na = i(lholdbs)*1e9
+echo "latch_bs_v = $&latch_bs_v"
+echo "latch_bsb_v = $&latch_bsb_v"
+echo "latch_tie_na = $&latch_tie_na"
 echo "output_cm_v = $&ocm"
 * run 1: control node driven
 alter vforce ac = 1

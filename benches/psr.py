@@ -1,4 +1,6 @@
+import csv
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -7,146 +9,233 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import spicerun  # noqa: E402
-from benches.modulator import STEP, crossings  # noqa: E402
-from model import rawfile  # noqa: E402
+from model import bridge, modulator, rawfile  # noqa: E402
 
+STEP = spicerun.STEP
 EDGE = 0.2e-9
 RESET_EDGE = 36.5  # RST falls here, in CLK periods: the falling edge in step 11 of the third cycle, as the control does
 WINDOWS = 20
 RIPPLE_START = 5e-6
-DELAYS = (0.0, 12.5e-9, 25e-9, 37.5e-9)
+DELAYS = (0.0, 8.333e-9, 16.667e-9, 25e-9, 33.333e-9, 41.667e-9)
 GROUND_PHASES = (1, -1)
 NULL_LIMIT = 0.002
+WORST = spicerun.ROOT / "benches/psr/worst.csv"
+BLOCKS = {"opamp": ["xopamp"], "switches": ["xchopper", "xcint", "xbridge", "reset"], "drive": ["xdrive"],
+          "bias": ["xbias"]}
 
 
-def logic_wave(high):
-    """PWL points of a logic signal that is high over the CLK steps for which high(index) holds."""
-    points, level = [(0.0, 0.0)], 0
-    for index in range(int(RESET_EDGE) + 12 * WINDOWS + 6):
-        wanted = int(high(index))
-        if wanted != level:
-            time = index * STEP + 0.3e-9
-            points += [(time, level), (time + EDGE, wanted)]
-            level = wanted
-    return " ".join(f"{time:.10e} {'{vdd}' if value else 0}" for time, value in points)
-
-
-def cycle_step(index):
-    return (index - 1) // 12, (index - 1) % 12
-
-
-def drive(index):
-    return index >= 1 and cycle_step(index)[1] <= 5
-
-
-def reference(index):
-    cycle, step = cycle_step(index)
-    start = 2 if cycle % 2 == 0 else 4
-    return index >= 1 and start <= step <= start + 5
-
-
-def cases():
-    """The ripple cases this run measures: all eight with HWP_PSR_CASES=all, else delay 0 with ground in phase."""
-    every = [(delay, phase) for phase in GROUND_PHASES for delay in DELAYS]
-    chosen = os.environ.get("HWP_PSR_CASES", "one")
-    if chosen not in ("one", "all"):
-        sys.exit(f"HWP_PSR_CASES is {chosen!r}, not one or all")
-    return every if chosen == "all" else every[:1]
-
-
-def body(folder, index, delay, phase, repeat):
-    """One deck: a clean copy and a rippled copy of hwp_core, run clean, rippled and, with mismatch, clean again."""
-    lines = [".param tstep=166.6667n ripple=0", ".options reltol=1e-4 klu",
+def bridge_deck(folder):
+    """A short run of the drive and bridge into virtual grounds held by ammeters, for the balance mu."""
+    lines = [".param tstep=166.6667n", ".options klu",
+             "vsupply vdd 0 {vdd}",
              "vclock clock_source 0 pulse(0 {vdd} 0 0.2n 0.2n {0.5*tstep-0.2n} {tstep})",
-             "xclock clock_source 0 0 vdd_bench vdd_bench clk sky130_fd_sc_hd__clkbuf_4",
-             "vbench vdd_bench 0 {vdd}",
-             f"vdrive drv 0 pwl({logic_wave(drive)})",
-             f"vreference chop 0 pwl({logic_wave(reference)})",
-             f"vreset rst 0 pwl(0 {{vdd}} {RESET_EDGE * STEP:.10e} {{vdd}} {RESET_EDGE * STEP + EDGE:.10e} 0)"]
-    saved = []
-    for name in ("clean", "rippled"):
-        lines.append(f"vsupply_{name} source_{name} 0 {{vdd}}")
-        if name == "clean":
-            lines += [f"rsupply_{name} source_{name} vdd_{name} 0.5", f"vground_{name} vss_{name} 0 0"]
-        else:
-            # 100 mV peak to peak on VDD and 50 mV on ground, square at 20 MHz with 1 ns edges
-            start = RIPPLE_START + delay
-            lines += [f"vripple_{name} vdd_{name} ripple_{name} pulse({{-0.05*ripple}} {{0.05*ripple}} {start:.10e} 1n 1n 24n 50n)",
-                      f"rsupply_{name} source_{name} ripple_{name} 0.5",
-                      f"vground_{name} vss_{name} 0 pulse({{-0.025*ripple*{phase}}} {{0.025*ripple*{phase}}} {start:.10e} 1n 1n 24n 50n)"]
-        lines.append(f"x{name} vdd_{name} vss_{name} clk drv chop rst v1p_{name} v1n_{name} psr_copy")
-        saved += [f"v(v1p_{name})", f"v(v1n_{name})", f"v(x{name}.xcore.drvp)", f"v(x{name}.xcore.chopp)", f"v(vss_{name})"]
-    lines.append(".save " + " ".join(saved))
-    end = (RESET_EDGE + 12 * WINDOWS + 3) * STEP
-    run = f"tran 1n {end:.10e} 0 5n"
-    lines += [".control", "set num_threads=1", run, f"write clean{index}.raw", "alterparam ripple=1", "reset", run,
-              f"write ripple{index}.raw"]
-    if repeat:
-        lines += ["alterparam ripple=0", "reset", run, f"write repeat{index}.raw"]
-    lines += ["rusage time", ".endc"]
-    path = Path(folder) / f"psr_body{index}.cir"
+             "xclock clock_source 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_4",
+             "vdrive drv 0 pulse(0 {vdd} {tstep+0.3n} 0.2n 0.2n {6*tstep-0.2n} {12*tstep})",
+             "vreference chop 0 0",
+             "xdrive vdd 0 clk drv chop drvp drvn chopp chopn hwp_drive",
+             "xbridge 0 drvp drvn vgp vgn hwp_bridge",
+             "vcurrent_p vgp vcm_in 0", "vcurrent_n vgn vcm_in 0",
+             "xbias vdd 0 iopamp iota2 vcm_in vcm_out hwp_bias",
+             "xload_opamp iopamp iopamp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58",
+             "xload_ota2 iota2 iota2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58",
+             ".save v(drvp) i(vcurrent_p) i(vcurrent_n)",
+             ".control", "set num_threads=1", "tran 1n 12u 0 2n", "write bridge.raw", "rusage time", ".endc"]
+    path = Path(folder) / "psr_bridge_body.cir"
+    path.write_text("\n".join(lines) + "\n")
+    return spicerun.write_deck(folder, "psr_bridge", [], levels=(), extra=[path])
+
+
+def balance(folder, vdd):
+    record = rawfile.read(Path(folder) / "bridge.raw")
+    rises = spicerun.crossings(record["time"], record["v(drvp)"], vdd / 2, rising=True)
+    if len(rises) < 4:
+        sys.exit("the bridge run drove fewer than four cycles")
+    current = (record["i(vcurrent_p)"] - record["i(vcurrent_n)"]) / 2
+    return bridge.balance(bridge.demodulated_charges(record["time"], current, rises[-2], STEP))
+
+
+def split_core(rippled):
+    """hwp_core's instances written out, each on the rippled or the quiet rails as the split asks."""
+    text = (spicerun.ROOT / "cells/hwp_core.spice").read_text()
+    header = re.search(r"(?im)^\.subckt\s+hwp_core\s+(.*)$", text)[1].split()
+    ports = {"DRVP": "drvp", "DRVN": "drvn", "CHOPP": "chopp", "CHOPN": "chopn", "RST": "reset", "RSTB": "reset_b",
+             "VGP": "vgp", "VGN": "vgn", "INP": "vgp", "INN": "vgn", "OUTP": "V1P", "OUTN": "V1N"}
+    lines = []
+    for line in re.findall(r"(?im)^[xc]\S*\s.*$", text):
+        words = line.split()
+        rails = ("VDD", "VSS") if words[0].lower() in rippled else ("VDDQ", "VSSQ")
+        nodes = []
+        for word in words[1:]:
+            upper = word.upper()
+            if upper == "VDD" or upper == "VSS":
+                nodes.append(rails[upper == "VSS"])
+            elif upper in header:
+                nodes.append(ports.get(upper, word.lower()))
+            elif "=" in word or word.startswith("hwp_") or word.startswith("sky130_"):
+                nodes.append(word)
+            else:
+                nodes.append(word.lower())
+        lines.append(" ".join([words[0]] + nodes))
+    return lines
+
+
+def copy_subcircuit(folder, rippled):
+    """The copy of the IP that each rail pair feeds: hwp_drive, hwp_core, the reset buffers and int2's load."""
+    reset_rails = ("VDD", "VSS") if "reset" in rippled else ("VDDQ", "VSSQ")
+    drive_rails = ("VDD", "VSS") if "xdrive" in rippled else ("VDDQ", "VSSQ")
+    lines = [".subckt psr_copy VDD VSS VDDQ VSSQ CLK DRV CHOP RST V1P V1N",
+             f"xbuffer_rst RST {reset_rails[1]} {reset_rails[1]} {reset_rails[0]} {reset_rails[0]} reset sky130_fd_sc_hd__buf_2",
+             f"xinvert_rst reset {reset_rails[1]} {reset_rails[1]} {reset_rails[0]} {reset_rails[0]} reset_b sky130_fd_sc_hd__inv_2",
+             f"xdrive {drive_rails[0]} {drive_rails[1]} CLK DRV CHOP drvp drvn chopp chopn hwp_drive"]
+    lines += split_core(rippled)
+    # OTA2's mirror input and int2's sampling and feed-forward capacitors
+    lines += ["xload_ota2 iota2 iota2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+              "cload_p V1P VSS 0.8p", "cload_n V1N VSS 0.8p", ".ends psr_copy"]
+    path = Path(folder) / "psr_copy.cir"
     path.write_text("\n".join(lines) + "\n")
     return path
 
 
-def window_means(record, names):
+def body(folder, name, used, ripple):
+    """A deck of two copies on one CLK and one reference sequence; ripple is None or (delay, ground phase)."""
+    cycles = 3 + len(used)
+    count = int(RESET_EDGE) + 12 * len(used) + 6
+
+    def drive(index):
+        return index >= 1 and spicerun.cycle_step(index)[1] <= 5
+
+    def reference(index):
+        cycle, step = spicerun.cycle_step(index)
+        start = 4 if 3 <= cycle < cycles and used[cycle - 3] else 2
+        return index >= 1 and start <= step <= start + 5
+
+    delay, phase = ripple if ripple else (0.0, 1)
+    level = 1 if ripple else 0
+    start = RIPPLE_START + delay
+    lines = [".param tstep=166.6667n", ".options reltol=1e-4 klu",
+             "vclock clock_source 0 pulse(0 {vdd} 0 0.2n 0.2n {0.5*tstep-0.2n} {tstep})",
+             "xclock clock_source 0 0 vdd_bench vdd_bench clk sky130_fd_sc_hd__clkbuf_4",
+             "vbench vdd_bench 0 {vdd}",
+             f"vdrive drv 0 pwl({spicerun.logic_wave(drive, count)})",
+             f"vreference chop 0 pwl({spicerun.logic_wave(reference, count)})",
+             f"vreset rst 0 pwl(0 {{vdd}} {RESET_EDGE * STEP:.10e} {{vdd}} {RESET_EDGE * STEP + EDGE:.10e} 0)",
+             # 100 mV peak to peak on VDD and 50 mV on ground, square at 20 MHz with 1 ns edges
+             "vsupply_clean source_clean 0 {vdd}", "rsupply_clean source_clean vdd_clean 0.5", "vground_clean vss_clean 0 0",
+             "vsupply_rippled source_rippled 0 {vdd}", "rsupply_rippled source_rippled ripple_rippled 0.5",
+             f"vripple vdd_rippled ripple_rippled pulse({-0.05 * level} {0.05 * level} {start:.10e} 1n 1n 24n 50n)",
+             f"vground_rippled vss_rippled 0 pulse({-0.025 * level * phase} {0.025 * level * phase} {start:.10e} 1n 1n 24n 50n)",
+             "xclean vdd_clean vss_clean vdd_clean vss_clean clk drv chop rst v1p_clean v1n_clean psr_copy",
+             "xrippled vdd_rippled vss_rippled vdd_clean vss_clean clk drv chop rst v1p_rippled v1n_rippled psr_copy"]
+    saved = [f"v({node}_{copy})" for copy in ("clean", "rippled") for node in ("v1p", "v1n", "vss")]
+    saved += [f"v(x{copy}.{node})" for copy in ("clean", "rippled") for node in ("drvp", "chopp")]
+    end = (RESET_EDGE + 12 * len(used) + 3) * STEP
+    lines += [".save " + " ".join(saved), ".control", "set num_threads=1", f"tran 1n {end:.10e} 0 5n",
+              f"write {name}.raw", "rusage time", ".endc"]
+    path = Path(folder) / f"{name}_body.cir"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def increments(record, copy):
     moments = (RESET_EDGE + 12 * np.arange(WINDOWS + 1)) * STEP
-    means, steps = {}, {}
-    for name in names:
-        v1 = np.interp(moments, record["time"], record[f"v(v1p_{name})"] - record[f"v(v1n_{name})"])
-        means[name] = (v1[-1] - v1[0]) / WINDOWS
-        change = np.diff(v1)
-        # windows 1, 3, 5 fall in even cycles after RST; the reference alternates from cycle to cycle
-        steps[name] = (change[0::2].mean(), change[1::2].mean())
-    return means, steps
+    v1 = np.interp(moments, record["time"], record[f"v(v1p_{copy})"] - record[f"v(v1n_{copy})"])
+    return np.diff(v1)
 
 
-def skew(record, name, vdd):
-    """Mean delay from each DRVP rise to the following CHOPP edges, after the ripple started."""
-    drive_edges = crossings(record["time"], record[f"v(x{name}.xcore.drvp)"] - record[f"v(vss_{name})"], vdd / 2, True)
-    chop_edges = crossings(record["time"], record[f"v(x{name}.xcore.chopp)"] - record[f"v(vss_{name})"], vdd / 2, True)
-    drive_edges = drive_edges[drive_edges > RIPPLE_START + 50e-9]
-    delays = [chop_edges[chop_edges > edge][0] - edge for edge in drive_edges[:-1] if (chop_edges > edge).any()]
-    return np.array(delays)
+def per_degree(steps, used):
+    """Change of the mean int1 step per degree of bridge phase, from the two references' fitted steps."""
+    rows = np.column_stack([1 - used, used])
+    (step_60, step_120), *_ = np.linalg.lstsq(rows, steps, rcond=None)
+    # d(mean)/d(theta) = |step_60 - step_120| cos 30 per radian near balance
+    return abs(step_60 - step_120) * np.cos(np.radians(30)) * np.pi / 180
+
+
+def skew(record, copy, vdd):
+    """Mean delay from each DRVP rise to the following CHOPP rise, after the ripple started."""
+    ground = record[f"v(vss_{copy})"]
+    drive = spicerun.crossings(record["time"], record[f"v(x{copy}.drvp)"] - ground, vdd / 2, True)
+    chop = spicerun.crossings(record["time"], record[f"v(x{copy}.chopp)"] - ground, vdd / 2, True)
+    drive = drive[drive > RIPPLE_START + 50e-9]
+    return np.mean([chop[chop > edge][0] - edge for edge in drive[:-1] if (chop > edge).any()])
+
+
+def worst_case(corner, seed):
+    """The ripple timing that the last recorded sweep found worst for this corner or sample."""
+    key = f"{corner}/seed{seed}" if seed else corner
+    if not WORST.is_file():
+        sys.exit(f"{WORST} is missing: run make psr-sweep")
+    for row in csv.DictReader(line for line in WORST.open() if not line.startswith("#")):
+        if row["case"] == key:
+            return float(row["delay_ns"]) * 1e-9, int(row["ground"])
+    sys.exit(f"{WORST} has no worst timing for {key}: run make psr-sweep")
 
 
 def main():
     signoff = spicerun.environment()
     folder, vdd = Path(signoff["dir"]), float(signoff["vdd"])
-    mismatch = bool(os.environ.get("SIGNOFF_SEED"))
-    chosen = cases()
-    decks = [spicerun.write_deck(folder, f"psr{index}", [], levels=("hwp_core",),
-                                 extra=[spicerun.ROOT / "benches/psr/copy.cir", body(folder, index, delay, phase, mismatch)])
-             for index, (delay, phase) in enumerate(chosen)]
-    running = [spicerun.start(deck) for deck in decks]
-    for process, deck in zip(running, decks):
-        spicerun.finish(process, deck)
+    seed = os.environ.get("SIGNOFF_SEED", "")
+    sweep = os.environ.get("HWP_PSR_SWEEP") == "1"
+    rippled = set()
+    for block in os.environ.get("HWP_PSR_RIPPLED", "opamp,switches,drive,bias").split(","):
+        if block not in BLOCKS:
+            sys.exit(f"HWP_PSR_RIPPLED names {block!r}, not one of {', '.join(BLOCKS)}")
+        rippled.update(BLOCKS[block])
 
-    shifts, nulls, skews = [], [], []
-    for index, (delay, phase) in enumerate(chosen):
-        runs = {run: window_means(rawfile.read(folder / f"{run}{index}.raw"), ("clean", "rippled"))
-                for run in ("clean", "ripple", "repeat")[: 2 + mismatch]}
-        # charge per cycle in bridge phase: d(mean)/d(theta) = |step_60 - step_120| cos 30 per radian
-        step_a, step_b = runs["clean"][1]["clean"]
-        per_degree = abs(step_a - step_b) * np.cos(np.radians(30)) * np.pi / 180
-        difference = {run: (means["rippled"] - means["clean"]) / per_degree for run, (means, _) in runs.items()}
-        shifts.append(difference["ripple"] - difference["clean"])
-        nulls.append(abs(difference["repeat"] - difference["clean"]) if mismatch else abs(difference["clean"]))
-        rippled = rawfile.read(folder / f"ripple{index}.raw")
-        skews.append(skew(rippled, "rippled", vdd).mean() - skew(rippled, "clean", vdd).mean())
-        print(f"case{index}: delay {delay * 1e9:.1f} ns, ground {'in phase' if phase > 0 else 'in antiphase'}, "
-              f"shift {shifts[-1]:.5f} deg, null {nulls[-1]:.6f} deg, skew change {skews[-1] * 1e12:.2f} ps")
+    # bridge balance at this corner
+    deck = bridge_deck(folder)
+    spicerun.finish(spicerun.start(deck), deck)
+    mu = balance(folder, vdd)
+    used = modulator.reference_sequence(mu, WINDOWS)
 
-    # The row's figure is the worst of all eight cases; a run of fewer prints its own name.
-    worst = int(np.argmax(np.abs(shifts)))
-    figure = "shift_deg" if len(chosen) == len(DELAYS) * len(GROUND_PHASES) else "shift_one_case_deg"
-    print(f"{figure} = {abs(shifts[worst]):.5f}")
+    # clean run and rippled runs
+    if sweep:
+        cases = [(delay, phase) for phase in GROUND_PHASES for delay in DELAYS]
+    elif os.environ.get("HWP_PSR_CASE"):
+        delay, phase = os.environ["HWP_PSR_CASE"].split(",")
+        cases = [(float(delay) * 1e-9, int(phase))]
+    else:
+        cases = [worst_case(signoff["corner"], seed)]
+    copy = copy_subcircuit(folder, rippled)
+    runs = {"clean": None} | {f"ripple{index}": case for index, case in enumerate(cases)}
+    decks = {name: spicerun.write_deck(folder, f"psr_{name}", [], levels=(),
+                                       extra=[copy, body(folder, name, used, case)]) for name, case in runs.items()}
+    spicerun.run_all(list(decks.values()), int(os.environ.get("HWP_PSR_JOBS", len(decks))))
+
+    clean = rawfile.read(folder / "clean.raw")
+    reference = {copy: increments(clean, copy) for copy in ("clean", "rippled")}
+    scale = per_degree(reference["clean"], used)
+    results = []
+    for index, (delay, phase) in enumerate(cases):
+        record = rawfile.read(folder / f"ripple{index}.raw")
+        steps = {copy: increments(record, copy) for copy in ("clean", "rippled")}
+        shift = ((steps["rippled"].mean() - steps["clean"].mean())
+                 - (reference["rippled"].mean() - reference["clean"].mean())) / scale
+        null = abs(steps["clean"].mean() - reference["clean"].mean()) / scale
+        change = skew(record, "rippled", vdd) - skew(record, "clean", vdd)
+        results.append((delay, phase, shift, null, change))
+        print(f"case: delay {delay * 1e9:.2f} ns, ground {'in phase' if phase > 0 else 'in antiphase'}, "
+              f"shift {shift:.5f} deg, null {null:.6f} deg, skew change {change * 1e12:.2f} ps")
+    key = f"{signoff['corner']}/seed{seed}" if seed else signoff["corner"]
+    with open(folder / "psr_cases.csv", "w") as table:
+        table.write("case,delay_ns,ground,shift_deg,null_deg,skew_change_ps\n")
+        for delay, phase, shift, null, change in results:
+            table.write(f"{key},{delay * 1e9:.3f},{phase},{shift:.6f},{null:.7f},{change * 1e12:.3f}\n")
+
+    worst = max(results, key=lambda result: abs(result[2]))
+    nulls = [result[3] for result in results]
+    print(f"mu_bridge = {mu:.5f}")
+    print("sequence: " + "".join(map(str, used)))
+    print(f"rippled_blocks: {','.join(sorted(rippled))}")
+    print(f"worst_delay_ns = {worst[0] * 1e9:.3f}")
+    print(f"worst_ground = {worst[1]}")
+    print(f"shift_deg = {abs(worst[2]):.5f}")
     print(f"null_deg = {max(nulls):.6f}")
-    print(f"skew_change_ps = {max(np.abs(skews)) * 1e12:.2f}")
-    print(f"sensitivity_mv_per_deg = {per_degree * 1e3:.4f}")
+    print(f"skew_change_ps = {max(abs(result[4]) for result in results) * 1e12:.2f}")
+    print(f"sensitivity_mv_per_deg = {scale * 1e3:.4f}")
     spicerun.print_cpu_time()
     if max(nulls) > NULL_LIMIT:
-        sys.exit(f"the null case reads {max(nulls):.6f} deg, above {NULL_LIMIT} deg: the shift is below what this deck resolves")
+        sys.exit(f"the null reads {max(nulls):.6f} deg, above {NULL_LIMIT} deg: the shift is below what this deck resolves")
+
 
 if __name__ == "__main__":
     main()

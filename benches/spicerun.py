@@ -5,7 +5,11 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
+STEP = 1 / 6e6
+PERIOD = 12 * STEP
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|interrupted due to error|Timestep too small|"
                    r"no such command|Unable to open input file|^Too (few|many) parameters", re.M)
 
@@ -75,7 +79,54 @@ def finish(process, deck):
     return text
 
 
+def run_all(decks, jobs):
+    """Runs decks with at most jobs ngspice processes at a time, and fails on the first that fails."""
+    waiting, running = list(decks), []
+    while waiting or running:
+        while waiting and len(running) < max(jobs, 1):
+            deck = waiting.pop(0)
+            running.append((start(deck), deck))
+        process, deck = running.pop(0)
+        finish(process, deck)
+
+
 def print_cpu_time():
     """Processor time of every ngspice run that this bench started."""
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_seconds = {used.ru_utime + used.ru_stime:.1f}")
+
+
+def crossings(time, signal, level, rising):
+    """Times at which signal crosses level in the given direction, interpolated between points."""
+    above = signal > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    index = index[above[index + 1] == rising]
+    return time[index] + (level - signal[index]) * (time[index + 1] - time[index]) / (signal[index + 1] - signal[index])
+
+
+def release(record, vdd):
+    """The last fall of RST, which starts the first counted window."""
+    falls = crossings(record["time"], record["v(rst)"], vdd / 2, rising=False)
+    if not len(falls):
+        raise SystemExit("RST never fell")
+    return falls[-1]
+
+
+def cycle_step(index):
+    """Drive cycle and step of CLK period index, counting from the first cycle's step 0 at index 1."""
+    return (index - 1) // 12, (index - 1) % 12
+
+
+def logic_wave(high, count, edge=0.2e-9):
+    """PWL points of a logic signal that is high over the CLK periods, of the first count, for which high(index) holds.
+
+    Each change comes 0.3 ns after its CLK edge, as from a flip-flop of the control.
+    """
+    points, level = [(0.0, 0.0)], 0
+    for index in range(count):
+        wanted = int(high(index))
+        if wanted != level:
+            time = index * STEP + 0.3e-9
+            points += [(time, level), (time + edge, wanted)]
+            level = wanted
+    return " ".join(f"{time:.10e} {'{vdd}' if value else 0}" for time, value in points)

@@ -6,7 +6,6 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import spicerun  # noqa: E402
-from benches.modulator import PERIOD, STEP, crossings, release  # noqa: E402
 from model import rawfile  # noqa: E402
 
 WINDOW_CYCLES = 10
@@ -15,12 +14,12 @@ SKIP_CYCLES = 1
 
 def mean_current(record, vdd):
     """Mean VDD current over whole drive cycles of a running conversion, after the wait and RST."""
-    start = release(record, vdd) + SKIP_CYCLES * PERIOD
-    end = start + WINDOW_CYCLES * PERIOD
+    start = spicerun.release(record, vdd) + SKIP_CYCLES * spicerun.PERIOD
+    end = start + WINDOW_CYCLES * spicerun.PERIOD
     if record["time"][-1] < end:
         raise SystemExit("the run ends before its averaging window")
-    for name in ("v(drv)", "v(xtop.xcore.chopp)", "v(latch)"):
-        edges = crossings(record["time"], record[name], vdd / 2, rising=True)
+    for name in ("v(drv)", "v(xtop.chopp)", "v(latch)"):
+        edges = spicerun.crossings(record["time"], record[name], vdd / 2, rising=True)
         count = np.count_nonzero((edges > start) & (edges < end))
         if count < WINDOW_CYCLES - 1:
             raise SystemExit(f"{name} rose {count} times in the averaging window: the conversion is not running")

@@ -1,7 +1,12 @@
 .subckt hwp_bridge VSS DRVP DRVN INP INN
 
+* All capacitors are one 1.25 pF unit (the generator draws at most 30 um a side), in a common-centroid array.
+
 * positive half: series arm
-xcsp drvp_top DRVP sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85   $ C_s 5 pF, bottom plate on the low-impedance drive side
+xcsp1 drvp_top DRVP sky130_fd_pr__cap_mim_m3_1 w=24.84 l=24.84   $ C_s unit 1.25 pF, four give 5 pF; bottom plate on the low-impedance drive side
+xcsp2 drvp_top DRVP sky130_fd_pr__cap_mim_m3_1 w=24.84 l=24.84   $ C_s unit
+xcsp3 drvp_top DRVP sky130_fd_pr__cap_mim_m3_1 w=24.84 l=24.84   $ C_s unit
+xcsp4 drvp_top DRVP sky130_fd_pr__cap_mim_m3_1 w=24.84 l=24.84   $ C_s unit
 xrsp1 drvp_top sp1 sky130_fd_pr__res_generic_po w=1 l=156.7    $ R_s segment 8 kOhm; 8 in series give 64 kOhm
 xrsp2 sp1 sp2 sky130_fd_pr__res_generic_po w=1 l=156.7         $ R_s segment
 xrsp3 sp2 sp3 sky130_fd_pr__res_generic_po w=1 l=156.7         $ R_s segment
@@ -22,7 +27,10 @@ xrpp7 pp6 pp7 sky130_fd_pr__res_generic_po w=1 l=156.7         $ R_p segment
 xrpp8 pp7 INP sky130_fd_pr__res_generic_po w=1 l=156.7         $ R_p segment
 
 * negative half: series arm
-xcsn drvn_top DRVN sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85   $ C_s 5 pF, matched to the positive half
+xcsn1 drvn_top DRVN sky130_fd_pr__cap_mim_m3_1 w=24.84 l=24.84   $ C_s unit, matched to the positive half
+xcsn2 drvn_top DRVN sky130_fd_pr__cap_mim_m3_1 w=24.84 l=24.84   $ C_s unit
+xcsn3 drvn_top DRVN sky130_fd_pr__cap_mim_m3_1 w=24.84 l=24.84   $ C_s unit
+xcsn4 drvn_top DRVN sky130_fd_pr__cap_mim_m3_1 w=24.84 l=24.84   $ C_s unit
 xrsn1 drvn_top sn1 sky130_fd_pr__res_generic_po w=1 l=156.7    $ R_s segment
 xrsn2 sn1 sn2 sky130_fd_pr__res_generic_po w=1 l=156.7         $ R_s segment
 xrsn3 sn2 sn3 sky130_fd_pr__res_generic_po w=1 l=156.7         $ R_s segment
@@ -44,29 +52,8 @@ xrpn8 pn7 INN sky130_fd_pr__res_generic_po w=1 l=156.7         $ R_p segment
 
 * shunt capacitor
 * One floating 2.5 pF between the two halves acts as 5 pF to ground for the differential signal, so ground ripple does not enter the bridge.
-xcp XP XN sky130_fd_pr__cap_mim_m3_1 w=35.21 l=35.21           $ C_WB/2
-
-* estimated parasitics
-* MIM bottom plates on met3 about 0.04 fF/um^2 to substrate, poly over field about 0.1 fF/um^2, routing about 10 fF a node.
-cpar_dp DRVP VSS 110f
-cpar_dn DRVN VSS 110f
-cpar_tp drvp_top VSS 18f
-cpar_tn drvn_top VSS 18f
-cpar_sp2 sp2 VSS 16f
-cpar_sn2 sn2 VSS 16f
-cpar_sp4 sp4 VSS 16f
-cpar_sn4 sn4 VSS 16f
-cpar_sp6 sp6 VSS 16f
-cpar_sn6 sn6 VSS 16f
-cpar_xp XP VSS 75f
-cpar_xn XN VSS 75f
-cpar_pp2 pp2 VSS 16f
-cpar_pn2 pn2 VSS 16f
-cpar_pp4 pp4 VSS 16f
-cpar_pn4 pn4 VSS 16f
-cpar_pp6 pp6 VSS 16f
-cpar_pn6 pn6 VSS 16f
-cpar_ip INP VSS 18f
-cpar_in INN VSS 18f
+* The two units face opposite ways, so XP and XN each carry one bottom plate.
+xcp1 XP XN sky130_fd_pr__cap_mim_m3_1 w=24.84 l=24.84           $ C_WB/4, top plate on XP
+xcp2 XN XP sky130_fd_pr__cap_mim_m3_1 w=24.84 l=24.84           $ C_WB/4, top plate on XN
 
 .ends hwp_bridge

@@ -1,40 +1,72 @@
-.subckt hwp_opamp VDD VSS INP INN OUTP OUTN VCM_OUT IBIAS
+.subckt hwp_opamp VDD VSS INP INN OUTP OUTN VCM_OUT IBIAS RST RSTB
 
 * bias reference
-xmref IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58      $ 5 uA diode at 0.5 uA/sq, low headroom for the mirrors
-xmnb nbias IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=9.6 l=1 ad=2.784 as=2.784 pd=19.78 ps=19.78       $ 2 uA into the nmos bias diode
-xmnd nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58           $ nmos bias diode, same density as the first-stage loads
+* Every tail and load current is a count of one nmos unit (w=2 l=4) or one pmos unit (w=1 l=1), so the ratios hold
+* across corners; wider devices of the same length differ in threshold.
+xmref IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58          $ 5 uA diode, sets the output pmos gates' DC
+xmnb nbias IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58            $ 2.5 uA into the nmos unit diode
+xmnd nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58                    $ nmos unit diode
+xmtn tbias nbias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58                    $ one unit into the pmos unit diode
+xmtd tbias tbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58               $ pmos unit diode
 
-* tail, fixed and common-mode controlled halves
-xmtf tail IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=53 l=1 ad=15.37 as=15.37 pd=106.58 ps=106.58       $ 12 uA fixed, 60 % of the tail
-xmtc tail cmctl VDD VDD sky130_fd_pr__pfet_01v8_lvt w=34 l=1 ad=9.86 as=9.86 pd=68.58 ps=68.58       $ 8 uA set by the cmfb, seven times the error-amp diode: range for the load spread at ss_cold, slow enough for the CM loop
+* tail, fixed and common-mode controlled parts
+* Small devices: their drain junctions couple supply ripple into the tail, which set the first circuit's supply
+* rejection, so the tail runs at a high overdrive from units of 1 um.
+xmtf1 tail tbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58              $ 2.5 uA unit; six give 15 uA fixed
+xmtf2 tail tbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58              $ unit
+xmtf3 tail tbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58              $ unit
+xmtf4 tail tbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58              $ unit
+xmtf5 tail tbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58              $ unit
+xmtf6 tail tbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58              $ unit
+xmtc1 tail cmctl VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58              $ four units of the cmfb diode: 5 uA at balance, 0 to 10 uA of range
+xmtc2 tail cmctl VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58              $ unit
+xmtc3 tail cmctl VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58              $ unit
+xmtc4 tail cmctl VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58              $ unit
 
-* input pair
+* input pair, each device in two halves for a common-centroid quad
 * Bodies tied to the common source: 0.1 V less Vsg for the tail at 1.62 V.
-xm1 xp INP tail tail sky130_fd_pr__pfet_01v8_lvt w=400 l=1 ad=116 as=116 pd=800.58 ps=800.58     $ 400 um^2 keeps flicker below thermal near 500 kHz; W/L 400 for gm/Id about 18
-xm2 xn INN tail tail sky130_fd_pr__pfet_01v8_lvt w=400 l=1 ad=116 as=116 pd=800.58 ps=800.58     $ matched to xm1
+xm1a xp INP tail tail sky130_fd_pr__pfet_01v8_lvt w=200 l=1 ad=58 as=58 pd=400.58 ps=400.58             $ 400 um^2 a side keeps flicker below thermal near 500 kHz; gm/Id about 18
+xm1b xp INP tail tail sky130_fd_pr__pfet_01v8_lvt w=200 l=1 ad=58 as=58 pd=400.58 ps=400.58             $ second half of xm1
+xm2a xn INN tail tail sky130_fd_pr__pfet_01v8_lvt w=200 l=1 ad=58 as=58 pd=400.58 ps=400.58             $ matched to xm1a
+xm2b xn INN tail tail sky130_fd_pr__pfet_01v8_lvt w=200 l=1 ad=58 as=58 pd=400.58 ps=400.58             $ matched to xm1b
 
-* first-stage loads
-xm3 xp nbias VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58              $ 10 uA, long and strongly inverted for low gm and noise
-xm4 xn nbias VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58              $ matched to xm3
+* first-stage loads, four units a side
+xm3a xp nbias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58                     $ 10 uA in four units, long and strongly inverted for low gm and noise
+xm3b xp nbias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58                     $ unit
+xm3c xp nbias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58                     $ unit
+xm3d xp nbias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58                     $ unit
+xm4a xn nbias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58                     $ matched to xm3a
+xm4b xn nbias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58                     $ unit
+xm4c xn nbias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58                     $ unit
+xm4d xn nbias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58                     $ unit
 
 * push-pull output, positive side
-xm5 OUTP xp VSS VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58      $ 8 uA near weak inversion, Vdsat under 0.15 V for the 0.25 V swing
-xm6 OUTP gp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=35 l=1 ad=10.15 as=10.15 pd=70.58 ps=70.58        $ 8 uA from the reference at DC, signal through xccp above a few tens of kHz
-xccp gp xp sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6                                               $ 2 pF coupling, about 6 times the pmos gate load
-xrgp1 gp VSS gp1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42      $ triode pmos, several megohm, sets the pmos gate DC
-xrgp2 gp1 VSS IBIAS VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ second half of the gate resistor
-xczp zp OUTP sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85                                         $ Cc 1.8 pF: GBW 15 MHz in the loaded loop at tt
-xrzp zp xp sky130_fd_pr__res_generic_po w=1 l=290                                              $ Rz about 14 kOhm puts the zero near the output pole
+xm5 OUTP xp VSS VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58             $ 8 uA near weak inversion, Vdsat under 0.15 V for the 0.25 V swing
+xm6 OUTP gp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=35 l=1 ad=10.15 as=10.15 pd=70.58 ps=70.58             $ 8 uA from the reference at DC, signal through xccp above a few tens of kHz
+xccp1 gp xp sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3                                                      $ 1 pF coupling unit; two are about 6 times the pmos gate load
+xccp2 gp xp sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3                                                      $ coupling unit 2
+xrgp1 gp VSS gp1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42             $ triode pmos, several megohm, sets the pmos gate DC
+xrgp2 gp1 VSS IBIAS VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42          $ second half of the gate resistor
+xczp zp OUTP sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85                                                   $ Miller capacitor, 1.8 pF: GBW about 16 MHz in the loaded loop at tt
+xrzp zp xp sky130_fd_pr__res_generic_po w=1 l=200                                                         $ Rz 9.6 kOhm: its zero sits on the output pole; a larger Rz left a slow doublet near 6 MHz
 
 * push-pull output, negative side
-xm7 OUTN xn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58      $ matched to xm5
-xm8 OUTN gn VDD VDD sky130_fd_pr__pfet_01v8_lvt w=35 l=1 ad=10.15 as=10.15 pd=70.58 ps=70.58        $ matched to xm6
-xccn gn xn sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6                                               $ matched to xccp
-xrgn1 gn VSS gn1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42      $ matched to xrgp1
-xrgn2 gn1 VSS IBIAS VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ matched to xrgp2
-xczn zn OUTN sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85                                         $ matched to xczp
-xrzn zn xn sky130_fd_pr__res_generic_po w=1 l=290                                              $ matched to xrzp
+xm7 OUTN xn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58             $ matched to xm5
+xm8 OUTN gn VDD VDD sky130_fd_pr__pfet_01v8_lvt w=35 l=1 ad=10.15 as=10.15 pd=70.58 ps=70.58             $ matched to xm6
+xccn1 gn xn sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3                                                      $ matched to xccp1
+xccn2 gn xn sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3                                                      $ matched to xccp2
+xrgn1 gn VSS gn1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42             $ matched to xrgp1
+xrgn2 gn1 VSS IBIAS VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42          $ matched to xrgp2
+xczn zn OUTN sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85                                                   $ matched to xczp
+xrzn zn xn sky130_fd_pr__res_generic_po w=1 l=200                                                         $ matched to xrzp
+
+* reset clamps
+* During RST the bridge current through the virtual-ground ties puts millivolts across the inputs, which would rail
+* the first stage. The first-stage outputs are shorted and the AC-coupled gates are held at their DC level, so every
+* conversion starts from the same quiescent state whatever came before.
+xclamp xp RST xn VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                  $ a few kOhm against the first stage's megohms
+xrestp gp RSTB IBIAS VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42        $ minimum, charges the coupling capacitor within a cycle
+xrestn gn RSTB IBIAS VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42        $ matched to xrestp
 
 * common-mode sense
 xrsp1 OUTP sp1 sky130_fd_pr__res_generic_po w=0.35 l=364                                       $ 50 kOhm segment; 200 kOhm a side keeps the load light
@@ -49,36 +81,10 @@ xcsp cms OUTP sky130_fd_pr__cap_mim_m3_1 w=7 l=7                                
 xcsn cms OUTN sky130_fd_pr__cap_mim_m3_1 w=7 l=7                                               $ matched to xcsp
 
 * common-mode error amplifier
-xma cmctl cms eat VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58        $ 1 uA in weak inversion, low Vgs leaves room for the tail
+xma cmctl cms eat VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58        $ 1.25 uA in weak inversion, low Vgs leaves room for the tail
 xmb cmref VCM_OUT eat VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58      $ matched to xma
-xmd cmctl cmctl VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4.8 l=1 ad=1.392 as=1.392 pd=10.18 ps=10.18         $ diode mirrored seven times into xmtc
-xmd2 cmref cmref VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4.8 l=1 ad=1.392 as=1.392 pd=10.18 ps=10.18    $ dummy diode: equal drain voltages give the two inputs equal gain
-xmet eat nbias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58              $ 2 uA tail
-
-* estimated wire loads
-cw_tail tail VSS 20f
-cw_xp xp VSS 10f
-cw_xn xn VSS 10f
-cw_gp gp VSS 5f
-cw_gn gn VSS 5f
-cw_zp zp VSS 5f
-cw_zn zn VSS 5f
-cw_outp OUTP VSS 15f
-cw_outn OUTN VSS 15f
-cw_cms cms VSS 5f
-cw_cmctl cmctl VSS 10f
-cw_cmref cmref VSS 3f
-cw_eat eat VSS 3f
-cw_nbias nbias VSS 10f
-cw_ibias IBIAS VSS 10f
-* MIM bottom plates on met3, about 0.04 fF/um^2
-cw_bccp xp VSS 20f
-cw_bccn xn VSS 20f
-cw_bczp OUTP VSS 60f
-cw_bczn OUTN VSS 60f
-* poly sense resistors over field, about 0.1 fF/um^2
-cw_sp2 sp2 VSS 25f
-cw_sn2 sn2 VSS 25f
-cw_cms2 cms VSS 13f
+xmd cmctl cmctl VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58         $ pmos unit diode, mirrored four times into the tail
+xmd2 cmref cmref VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58        $ dummy diode: equal drain voltages give the two inputs equal gain
+xmet eat nbias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58              $ one unit, 2.5 uA tail
 
 .ends hwp_opamp

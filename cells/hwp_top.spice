@@ -10,8 +10,9 @@ xbuffer_phi2 PHI2 VSS VSS VDD VDD phase2 sky130_fd_sc_hd__buf_2
 xinvert_phi2 phase2 VSS VSS VDD VDD phase2_b sky130_fd_sc_hd__inv_2
 xbuffer_latch LATCH VSS VSS VDD VDD strobe sky130_fd_sc_hd__buf_2
 
-* first integrator, bridge, drive and bias
-xcore VDD VSS CLK DRV CHOP reset reset_b v1p v1n vcm_in vcm_out iota2 hwp_core
+* drive, first integrator, bridge and bias
+xdrive VDD VSS CLK DRV CHOP drvp drvn chopp chopn hwp_drive
+xcore VDD VSS drvp drvn chopp chopn reset reset_b vgp vgn vgp vgn v1p v1n vcm_in vcm_out iota2 hwp_core
 
 * second integrator and feed-forward
 xint2 VDD VSS v1p v1n gp gn op on hp hn vcm_in vcm_out phase1 phase1_b phase2 phase2_b reset reset_b hwp_int2

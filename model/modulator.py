@@ -42,6 +42,21 @@ def run(parameters, cycles):
     return Record(bits, v1s, v2s)
 
 
+def reference_sequence(mu, windows):
+    """1 where a window takes the 120 degree reference, first-order noise shaped at the balance density mu."""
+    used, total = [], 0.5
+    for _ in range(windows):
+        total += mu
+        used.append(int(total >= 1))
+        total -= used[-1]
+    return np.array(used)
+
+
+def balance(step_60, step_120):
+    """Share mu of 120 degree windows that holds int1 still: mu step_120 + (1 - mu) step_60 = 0."""
+    return step_60 / (step_60 - step_120)
+
+
 def increments(charges, gain, edge_charge):
     """int1 steps from the demodulated charges, the integrator's gain and the charge lost at the reference edges."""
     return {p: gain * (charge - edge_charge) for p, charge in charges.items()}

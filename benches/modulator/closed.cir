@@ -2,7 +2,7 @@
 xtop vdd vss clk drv chop phi1 phi2 latch rst bs hwp_top
 rloop bs bs_logic 1
 
-.save v(xtop.v1p) v(xtop.v1n) v(xtop.op) v(xtop.on) v(xtop.xcore.inp) v(xtop.xcore.inn) v(rst) v(bsr) v(drv) v(vdd)
+.save v(xtop.v1p) v(xtop.v1n) v(xtop.op) v(xtop.on) v(xtop.vgp) v(xtop.vgn) v(rst) v(bsr) v(drv) v(vdd)
 .control
 set num_threads=1
 tran 1n 108u 0 2n

@@ -10,7 +10,7 @@ awrite [ddrv dchop dphi1 dphi2 dlatch drst dbsr] [drv chop phi1 phi2 latch rst b
 .model to_cells dac_bridge(out_low=0 out_high={vdd} t_rise=0.3n t_fall=0.3n)
 xtop vdd vss clk drv chop phi1 phi2 latch rst bs hwp_top
 
-.save v(rst) v(drv) v(xtop.xcore.chopp) v(latch) v(vdd) i(vsupply)
+.save v(rst) v(drv) v(xtop.chopp) v(latch) v(vdd) i(vsupply)
 .control
 set num_threads=1
 tran 1n 48u 0 2n
