@@ -27,9 +27,9 @@ build/synth/hwp_control.json: rtl/hwp_control.sv
 build/synth/hwp_control.spice: build/synth/hwp_control.json rtl/spice_netlist.py
 	$(PYTHON) rtl/spice_netlist.py $< $(KIT_SPICE) $@
 
-# drawn leaves, each written only when clean in Magic's full rules
+# drawn leaves and the core, each written only when clean in Magic's full rules
 # Magic runs in build/layout, so that its own files land there; errors go to stderr, the rest to magic.log.
-DRAWN = hwp_bridge hwp_cint hwp_bias hwp_chopper
+DRAWN = hwp_bridge hwp_cint hwp_bias hwp_chopper hwp_opamp hwp_core
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: $(DRAWN:%=build/layout/%.gds)
@@ -38,11 +38,12 @@ $(DRAWN:%=build/layout/%.gds) &: layout/hwp_core.tcl
 	mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/hwp_core.tcl < /dev/null > magic.log
 
-# the core's schematic with its leaves, for the core's own configuration
+# the core's schematic with its leaves, for the core's own configuration, without the estimated wire loads
 CORE_LEAVES = hwp_bias hwp_bridge hwp_opamp hwp_chopper hwp_cint
 build/core/hwp_core.spice: $(CORE_LEAVES:%=cells/%.spice) cells/hwp_core.spice
 	mkdir -p $(@D)
-	cat $^ > $@
+	cat $(CORE_LEAVES:%=cells/%.spice) > $@
+	grep -v '^cw_' cells/hwp_core.spice >> $@
 
 test: all
 	$(PYTHON) -m pytest -q tests

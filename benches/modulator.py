@@ -25,27 +25,19 @@ def references(record, start, windows, vdd):
     return (at(record, "v(bsr)", start + (np.arange(1, windows + 1) - 1) * PERIOD + 3 * STEP) > vdd / 2).astype(int)
 
 
-def bridge_charges(record, vdd):
-    rises = spicerun.crossings(record["time"], record["v(drvp)"], vdd / 2, rising=True)
-    if len(rises) < 3:
-        raise SystemExit("the drive ran fewer than three cycles")
-    current = (record["i(vcurrent_p)"] - record["i(vcurrent_n)"]) / 2
-    return bridge.demodulated_charges(record["time"], current, rises[-2], STEP)
-
-
 def integrator_fit(record, vdd):
-    """The modulator's parameters from the open-loop run with its fixed reference sequence."""
+    """The modulator's parameters, fitted to the closed-loop run's samples and the references its bits chose."""
     start = spicerun.release(record, vdd)
     windows = int((record["time"][-1] - start - 4 * STEP) // PERIOD)
     if windows < 8:
-        raise SystemExit(f"the open-loop run holds {windows} windows after RST, fewer than 8")
+        raise SystemExit(f"the run holds {windows} windows after RST, fewer than 8")
     moments = start + np.arange(windows + 1) * PERIOD
     v1 = at(record, "v(xtop.v1p)", moments) - at(record, "v(xtop.v1n)", moments)
     # v2 after the PHI2 transfer (0.5 to 1.5 steps after the sample), before LATCH rises
     v2 = at(record, "v(xtop.op)", moments + 1.4 * STEP) - at(record, "v(xtop.on)", moments + 1.4 * STEP)
     used = references(record, start, windows, vdd)
     if used.all() or not used.any():
-        raise SystemExit("the open-loop run used one reference only")
+        raise SystemExit("the run used one reference only")
     return modulator.fit_windows(v1, v2, used)
 
 
@@ -70,22 +62,23 @@ def main():
     signoff = spicerun.environment()
     folder, vdd = Path(signoff["dir"]), float(signoff["vdd"])
     spicerun.link_logic(folder)
-    decks = {name: spicerun.write_deck(folder, name, ["modulator/harness.cir", f"modulator/{name}.cir"])
-             for name in ("closed", "open", "bridge")}
-    running = {name: spicerun.start(deck) for name, deck in decks.items()}
-    for name, process in running.items():
-        spicerun.finish(process, decks[name])
-    records = {name: rawfile.read(folder / f"{name}.raw") for name in decks}
 
-    # model parameters from the block runs
-    charges = bridge_charges(records["bridge"], vdd)
-    parameters = integrator_fit(records["open"], vdd)
+    # bridge at this corner, then the whole circuit
+    charges = spicerun.bridge_charges(folder, vdd)
+    deck = spicerun.write_deck(folder, "closed", ["modulator/harness.cir", "modulator/closed.cir"])
+    spicerun.finish(spicerun.start(deck), deck)
+    record = rawfile.read(folder / "closed.raw")
+
+    # model parameters
+    # The steps and leaks are fitted to this run; a separate open-loop run of the whole circuit cost a third of the
+    # bench's processor time. The model's ones count still has to follow from its own comparator decisions.
+    parameters = integrator_fit(record, vdd)
     steps = {2: parameters.step_60, 4: parameters.step_120}
     gain, edge_charge = modulator.fit_integrator(charges, steps)
     model = modulator.run(parameters, CYCLES)
 
     # whole circuit
-    bits, margins, common = closed_loop(records["closed"], vdd)
+    bits, margins, common = closed_loop(record, vdd)
     print(f"mu_bridge = {bridge.balance(charges):.5f}")
     print(f"charge_60_pc = {charges[2] * 1e12:.5f}")
     print(f"charge_120_pc = {charges[4] * 1e12:.5f}")

@@ -13,45 +13,17 @@ from model import bridge, modulator, rawfile  # noqa: E402
 
 STEP = spicerun.STEP
 EDGE = 0.2e-9
-RESET_EDGE = 36.5  # RST falls here, in CLK periods: the falling edge in step 11 of the third cycle, as the control does
+# RST falls here, in CLK periods: the falling edge in step 11 of the first cycle. The control holds RST for three
+# cycles, but the clean and rippled runs start alike, so the bridge's start-up cancels in their difference.
+RESET_EDGE = 12.5
 WINDOWS = 20
-RIPPLE_START = 5e-6
+RIPPLE_START = 1.5e-6
 DELAYS = (0.0, 8.333e-9, 16.667e-9, 25e-9, 33.333e-9, 41.667e-9)
 GROUND_PHASES = (1, -1)
 NULL_LIMIT = 0.002
 WORST = spicerun.ROOT / "benches/psr/worst.csv"
 BLOCKS = {"opamp": ["xopamp"], "switches": ["xchopper", "xcint", "xbridge", "reset"], "drive": ["xdrive"],
           "bias": ["xbias"]}
-
-
-def bridge_deck(folder):
-    """A short run of the drive and bridge into virtual grounds held by ammeters, for the balance mu."""
-    lines = [".param tstep=166.6667n", ".options klu",
-             "vsupply vdd 0 {vdd}",
-             "vclock clock_source 0 pulse(0 {vdd} 0 0.2n 0.2n {0.5*tstep-0.2n} {tstep})",
-             "xclock clock_source 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_4",
-             "vdrive drv 0 pulse(0 {vdd} {tstep+0.3n} 0.2n 0.2n {6*tstep-0.2n} {12*tstep})",
-             "vreference chop 0 0",
-             "xdrive vdd 0 clk drv chop drvp drvn chopp chopn hwp_drive",
-             "xbridge 0 drvp drvn vgp vgn hwp_bridge",
-             "vcurrent_p vgp vcm_in 0", "vcurrent_n vgn vcm_in 0",
-             "xbias vdd 0 iopamp iota2 vcm_in vcm_out hwp_bias",
-             "xload_opamp iopamp iopamp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58",
-             "xload_ota2 iota2 iota2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58",
-             ".save v(drvp) i(vcurrent_p) i(vcurrent_n)",
-             ".control", "set num_threads=1", "tran 1n 12u 0 2n", "write bridge.raw", "rusage time", ".endc"]
-    path = Path(folder) / "psr_bridge_body.cir"
-    path.write_text("\n".join(lines) + "\n")
-    return spicerun.write_deck(folder, "psr_bridge", [], levels=(), extra=[path])
-
-
-def balance(folder, vdd):
-    record = rawfile.read(Path(folder) / "bridge.raw")
-    rises = spicerun.crossings(record["time"], record["v(drvp)"], vdd / 2, rising=True)
-    if len(rises) < 4:
-        sys.exit("the bridge run drove fewer than four cycles")
-    current = (record["i(vcurrent_p)"] - record["i(vcurrent_n)"]) / 2
-    return bridge.balance(bridge.demodulated_charges(record["time"], current, rises[-2], STEP))
 
 
 def split_core(rippled):
@@ -96,9 +68,12 @@ def copy_subcircuit(folder, rippled):
     return path
 
 
-def body(folder, name, used, ripple):
-    """A deck of two copies on one CLK and one reference sequence; ripple is None or (delay, ground phase)."""
-    cycles = 3 + len(used)
+def body(folder, name, used, ripple, dummy=False):
+    """A deck of one copy on one CLK and one reference sequence; ripple is None or (delay, ground phase).
+
+    With dummy, the ripple drives only a resistor and capacitor beside the copy, which sits on clean rails: the run
+    takes the rippled run's time steps, and its difference from the clean run is the deck's null.
+    """
     count = int(RESET_EDGE) + 12 * len(used) + 6
 
     def drive(index):
@@ -106,13 +81,13 @@ def body(folder, name, used, ripple):
 
     def reference(index):
         cycle, step = spicerun.cycle_step(index)
-        start = 4 if 3 <= cycle < cycles and used[cycle - 3] else 2
+        start = 4 if 1 <= cycle < 1 + len(used) and used[cycle - 1] else 2
         return index >= 1 and start <= step <= start + 5
 
     delay, phase = ripple if ripple else (0.0, 1)
-    level = 1 if ripple else 0
+    level = 0 if ripple is None or dummy else 1
     start = RIPPLE_START + delay
-    lines = [".param tstep=166.6667n", ".options reltol=1e-4 klu",
+    lines = [".param tstep=166.6667n", ".options reltol=3e-4 trtol=20 klu",
              "vclock clock_source 0 pulse(0 {vdd} 0 0.2n 0.2n {0.5*tstep-0.2n} {tstep})",
              "xclock clock_source 0 0 vdd_bench vdd_bench clk sky130_fd_sc_hd__clkbuf_4",
              "vbench vdd_bench 0 {vdd}",
@@ -121,13 +96,14 @@ def body(folder, name, used, ripple):
              f"vreset rst 0 pwl(0 {{vdd}} {RESET_EDGE * STEP:.10e} {{vdd}} {RESET_EDGE * STEP + EDGE:.10e} 0)",
              # 100 mV peak to peak on VDD and 50 mV on ground, square at 20 MHz with 1 ns edges
              "vsupply_clean source_clean 0 {vdd}", "rsupply_clean source_clean vdd_clean 0.5", "vground_clean vss_clean 0 0",
-             "vsupply_rippled source_rippled 0 {vdd}", "rsupply_rippled source_rippled ripple_rippled 0.5",
-             f"vripple vdd_rippled ripple_rippled pulse({-0.05 * level} {0.05 * level} {start:.10e} 1n 1n 24n 50n)",
-             f"vground_rippled vss_rippled 0 pulse({-0.025 * level * phase} {0.025 * level * phase} {start:.10e} 1n 1n 24n 50n)",
-             "xclean vdd_clean vss_clean vdd_clean vss_clean clk drv chop rst v1p_clean v1n_clean psr_copy",
-             "xrippled vdd_rippled vss_rippled vdd_clean vss_clean clk drv chop rst v1p_rippled v1n_rippled psr_copy"]
-    saved = [f"v({node}_{copy})" for copy in ("clean", "rippled") for node in ("v1p", "v1n", "vss")]
-    saved += [f"v(x{copy}.{node})" for copy in ("clean", "rippled") for node in ("drvp", "chopp")]
+             "vsupply source 0 {vdd}", "rsupply source ripple_node 0.5",
+             f"vripple vdd_copy ripple_node pulse({-0.05 * level} {0.05 * level} {start:.10e} 1n 1n 24n 50n)",
+             f"vground vss_copy 0 pulse({-0.025 * level * phase} {0.025 * level * phase} {start:.10e} 1n 1n 24n 50n)",
+             "xcopy vdd_copy vss_copy vdd_clean vss_clean clk drv chop rst v1p v1n psr_copy"]
+    if dummy:
+        lines += [f"vdummy dummy_source 0 pulse(-0.05 0.05 {start:.10e} 1n 1n 24n 50n)",
+                  "rdummy dummy_source dummy 1k", "cdummy dummy 0 1p"]
+    saved = ["v(v1p)", "v(v1n)", "v(vss_copy)", "v(xcopy.drvp)", "v(xcopy.chopp)"]
     end = (RESET_EDGE + 12 * len(used) + 3) * STEP
     lines += [".save " + " ".join(saved), ".control", "set num_threads=1", f"tran 1n {end:.10e} 0 5n",
               f"write {name}.raw", "rusage time", ".endc"]
@@ -136,10 +112,9 @@ def body(folder, name, used, ripple):
     return path
 
 
-def increments(record, copy):
+def increments(record):
     moments = (RESET_EDGE + 12 * np.arange(WINDOWS + 1)) * STEP
-    v1 = np.interp(moments, record["time"], record[f"v(v1p_{copy})"] - record[f"v(v1n_{copy})"])
-    return np.diff(v1)
+    return np.diff(np.interp(moments, record["time"], record["v(v1p)"] - record["v(v1n)"]))
 
 
 def per_degree(steps, used):
@@ -150,11 +125,11 @@ def per_degree(steps, used):
     return abs(step_60 - step_120) * np.cos(np.radians(30)) * np.pi / 180
 
 
-def skew(record, copy, vdd):
+def skew(record, vdd):
     """Mean delay from each DRVP rise to the following CHOPP rise, after the ripple started."""
-    ground = record[f"v(vss_{copy})"]
-    drive = spicerun.crossings(record["time"], record[f"v(x{copy}.drvp)"] - ground, vdd / 2, True)
-    chop = spicerun.crossings(record["time"], record[f"v(x{copy}.chopp)"] - ground, vdd / 2, True)
+    ground = record["v(vss_copy)"]
+    drive = spicerun.crossings(record["time"], record["v(xcopy.drvp)"] - ground, vdd / 2, True)
+    chop = spicerun.crossings(record["time"], record["v(xcopy.chopp)"] - ground, vdd / 2, True)
     drive = drive[drive > RIPPLE_START + 50e-9]
     return np.mean([chop[chop > edge][0] - edge for edge in drive[:-1] if (chop > edge).any()])
 
@@ -182,9 +157,7 @@ def main():
         rippled.update(BLOCKS[block])
 
     # bridge balance at this corner
-    deck = bridge_deck(folder)
-    spicerun.finish(spicerun.start(deck), deck)
-    mu = balance(folder, vdd)
+    mu = bridge.balance(spicerun.bridge_charges(folder, vdd))
     used = modulator.reference_sequence(mu, WINDOWS)
 
     # clean run and rippled runs
@@ -195,45 +168,48 @@ def main():
         cases = [(float(delay) * 1e-9, int(phase))]
     else:
         cases = [worst_case(signoff["corner"], seed)]
+    # The null run is made at the corners; a mismatch sample has the same time steps and tolerances as its corner.
     copy = copy_subcircuit(folder, rippled)
-    runs = {"clean": None} | {f"ripple{index}": case for index, case in enumerate(cases)}
-    decks = {name: spicerun.write_deck(folder, f"psr_{name}", [], levels=(),
-                                       extra=[copy, body(folder, name, used, case)]) for name, case in runs.items()}
+    runs = {"clean": (None, False)} | {f"ripple{index}": (case, False) for index, case in enumerate(cases)}
+    if not seed:
+        runs["null"] = (cases[0], True)
+    decks = {name: spicerun.write_deck(folder, f"psr_{name}", [], levels=(), extra=[copy, body(folder, name, used, *run)])
+             for name, run in runs.items()}
     spicerun.run_all(list(decks.values()), int(os.environ.get("HWP_PSR_JOBS", len(decks))))
 
     clean = rawfile.read(folder / "clean.raw")
-    reference = {copy: increments(clean, copy) for copy in ("clean", "rippled")}
-    scale = per_degree(reference["clean"], used)
+    reference = increments(clean)
+    scale = per_degree(reference, used)
+    nulls = []
+    if "null" in runs:
+        nulls.append(abs(increments(rawfile.read(folder / "null.raw")).mean() - reference.mean()) / scale)
     results = []
     for index, (delay, phase) in enumerate(cases):
         record = rawfile.read(folder / f"ripple{index}.raw")
-        steps = {copy: increments(record, copy) for copy in ("clean", "rippled")}
-        shift = ((steps["rippled"].mean() - steps["clean"].mean())
-                 - (reference["rippled"].mean() - reference["clean"].mean())) / scale
-        null = abs(steps["clean"].mean() - reference["clean"].mean()) / scale
-        change = skew(record, "rippled", vdd) - skew(record, "clean", vdd)
-        results.append((delay, phase, shift, null, change))
+        shift = (increments(record).mean() - reference.mean()) / scale
+        change = skew(record, vdd) - skew(clean, vdd)
+        results.append((delay, phase, shift, change))
         print(f"case: delay {delay * 1e9:.2f} ns, ground {'in phase' if phase > 0 else 'in antiphase'}, "
-              f"shift {shift:.5f} deg, null {null:.6f} deg, skew change {change * 1e12:.2f} ps")
+              f"shift {shift:.5f} deg, skew change {change * 1e12:.2f} ps")
     key = f"{signoff['corner']}/seed{seed}" if seed else signoff["corner"]
     with open(folder / "psr_cases.csv", "w") as table:
-        table.write("case,delay_ns,ground,shift_deg,null_deg,skew_change_ps\n")
-        for delay, phase, shift, null, change in results:
-            table.write(f"{key},{delay * 1e9:.3f},{phase},{shift:.6f},{null:.7f},{change * 1e12:.3f}\n")
+        table.write("case,delay_ns,ground,shift_deg,skew_change_ps\n")
+        for delay, phase, shift, change in results:
+            table.write(f"{key},{delay * 1e9:.3f},{phase},{shift:.6f},{change * 1e12:.3f}\n")
 
     worst = max(results, key=lambda result: abs(result[2]))
-    nulls = [result[3] for result in results]
     print(f"mu_bridge = {mu:.5f}")
     print("sequence: " + "".join(map(str, used)))
     print(f"rippled_blocks: {','.join(sorted(rippled))}")
     print(f"worst_delay_ns = {worst[0] * 1e9:.3f}")
     print(f"worst_ground = {worst[1]}")
     print(f"shift_deg = {abs(worst[2]):.5f}")
-    print(f"null_deg = {max(nulls):.6f}")
-    print(f"skew_change_ps = {max(abs(result[4]) for result in results) * 1e12:.2f}")
+    if nulls:
+        print(f"null_deg = {max(nulls):.6f}")
+    print(f"skew_change_ps = {max(abs(result[3]) for result in results) * 1e12:.2f}")
     print(f"sensitivity_mv_per_deg = {scale * 1e3:.4f}")
     spicerun.print_cpu_time()
-    if max(nulls) > NULL_LIMIT:
+    if nulls and max(nulls) > NULL_LIMIT:
         sys.exit(f"the null reads {max(nulls):.6f} deg, above {NULL_LIMIT} deg: the shift is below what this deck resolves")
 
 

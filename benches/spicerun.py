@@ -8,6 +8,10 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model import bridge, rawfile  # noqa: E402
+
 STEP = 1 / 6e6
 PERIOD = 12 * STEP
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|interrupted due to error|Timestep too small|"
@@ -130,3 +134,34 @@ def logic_wave(high, count, edge=0.2e-9):
             points += [(time, level), (time + edge, wanted)]
             level = wanted
     return " ".join(f"{time:.10e} {'{vdd}' if value else 0}" for time, value in points)
+
+
+def bridge_charges(folder, vdd):
+    """The bridge's demodulated charges at this corner, from a short run of the drive and bridge into ammeters.
+
+    The drive runs from the first CLK period, and the charges come from the second-to-last whole cycle.
+    """
+    lines = [".param tstep=166.6667n", ".options klu",
+             "vsupply vdd 0 {vdd}",
+             "vclock clock_source 0 pulse(0 {vdd} 0 0.2n 0.2n {0.5*tstep-0.2n} {tstep})",
+             "xclock clock_source 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_4",
+             "vdrive drv 0 pulse(0 {vdd} {tstep+0.3n} 0.2n 0.2n {6*tstep-0.2n} {12*tstep})",
+             "vreference chop 0 0",
+             "xdrive vdd 0 clk drv chop drvp drvn chopp chopn hwp_drive",
+             "xbridge 0 drvp drvn vgp vgn hwp_bridge",
+             "vcurrent_p vgp vcm_in 0", "vcurrent_n vgn vcm_in 0",
+             "xbias vdd 0 iopamp iota2 vcm_in vcm_out hwp_bias",
+             "xload_opamp iopamp iopamp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58",
+             "xload_ota2 iota2 iota2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58",
+             ".save v(drvp) i(vcurrent_p) i(vcurrent_n)",
+             ".control", "set num_threads=1", "tran 1n 12u 0 2n", "write bridge.raw", "rusage time", ".endc"]
+    body = Path(folder) / "bridge_body.cir"
+    body.write_text("\n".join(lines) + "\n")
+    deck = write_deck(folder, "bridge", [], levels=(), extra=[body])
+    finish(start(deck), deck)
+    record = rawfile.read(Path(folder) / "bridge.raw")
+    rises = crossings(record["time"], record["v(drvp)"], vdd / 2, rising=True)
+    if len(rises) < 4:
+        sys.exit("the bridge run drove fewer than four cycles")
+    current = (record["i(vcurrent_p)"] - record["i(vcurrent_n)"]) / 2
+    return bridge.demodulated_charges(record["time"], current, rises[-2], STEP)

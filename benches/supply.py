@@ -12,8 +12,8 @@ WINDOW_CYCLES = 10
 SKIP_CYCLES = 1
 
 
-def mean_current(record, vdd):
-    """Mean VDD current over whole drive cycles of a running conversion, after the wait and RST."""
+def mean_current(record, vdd, current):
+    """Mean of a current over whole drive cycles of a running conversion, after the wait and RST."""
     start = spicerun.release(record, vdd) + SKIP_CYCLES * spicerun.PERIOD
     end = start + WINDOW_CYCLES * spicerun.PERIOD
     if record["time"][-1] < end:
@@ -24,8 +24,7 @@ def mean_current(record, vdd):
         if count < WINDOW_CYCLES - 1:
             raise SystemExit(f"{name} rose {count} times in the averaging window: the conversion is not running")
     grid = np.linspace(start, end, 200001)
-    # the source's current is negative where it delivers power
-    return -np.trapezoid(np.interp(grid, record["time"], record["i(vsupply)"]), grid) / (end - start)
+    return np.trapezoid(np.interp(grid, record["time"], current), grid) / (end - start)
 
 
 def main():
@@ -35,16 +34,16 @@ def main():
     synthesised = spicerun.ROOT / "build" / "synth" / "hwp_control.spice"
     if not synthesised.is_file():
         sys.exit(f"{synthesised} is missing: run make first")
-    decks = {"cells": spicerun.write_deck(folder, "cells", ["supply/harness.cir", "supply/cells.cir"],
-                                          extra=[synthesised, spicerun.kit_cells(synthesised, folder)]),
-             "cosim": spicerun.write_deck(folder, "cosim", ["supply/harness.cir", "supply/cosim.cir"])}
-    running = {name: spicerun.start(deck) for name, deck in decks.items()}
-    for name, process in running.items():
-        spicerun.finish(process, decks[name])
-    currents = {name: mean_current(rawfile.read(folder / f"{name}.raw"), vdd) for name in decks}
-    print(f"current_ua = {currents['cells'] * 1e6:.3f}")
-    print(f"current_cosim_ua = {currents['cosim'] * 1e6:.3f}")
-    print(f"logic_share_ua = {(currents['cells'] - currents['cosim']) * 1e6:.3f}")
+    deck = spicerun.write_deck(folder, "cells", ["supply/harness.cir", "supply/cells.cir"],
+                               extra=[synthesised, spicerun.kit_cells(synthesised, folder)])
+    spicerun.finish(spicerun.start(deck), deck)
+    record = rawfile.read(folder / "cells.raw")
+    # the logic's own supply branch: its share of the IP's current, measured in the same run
+    # vsupply delivers, so its current is negative; vlogic only passes the logic's current on to it
+    total, logic = mean_current(record, vdd, -record["i(vsupply)"]), mean_current(record, vdd, record["i(vlogic)"])
+    print(f"current_ua = {total * 1e6:.3f}")
+    print(f"logic_share_ua = {logic * 1e6:.3f}")
+    print(f"analog_ua = {(total - logic) * 1e6:.3f}")
     spicerun.print_cpu_time()
 
 

@@ -11,24 +11,19 @@ xcfilt4 VDRV VSS sky130_fd_pr__cap_mim_m3_1 w=65 l=65           $ unit 4
 * falling-edge clock
 xclkinv CLK VSS VSS VDRV VDRV clkb sky130_fd_sc_hd__clkinv_2
 
-* data complements
-* Each output comes from its own flip-flop, so the two sides of a pair see the same clock-to-output delay.
-xdrvinv DRV VSS VSS VDRV VDRV drvb sky130_fd_sc_hd__inv_1
-xchopinv CHOP VSS VSS VDRV VDRV chopb sky130_fd_sc_hd__inv_1
-
 * retiming flip-flops
-xffdrvp clkb drvb VSS VSS VDRV VDRV qdrvp sky130_fd_sc_hd__dfxtp_1     $ DRVP = not of this
-xffdrvn clkb DRV VSS VSS VDRV VDRV qdrvn sky130_fd_sc_hd__dfxtp_1      $ DRVN = not of this
-xffchopp clkb CHOP VSS VSS VDRV VDRV qchopp sky130_fd_sc_hd__dfxtp_1   $ CHOPP = this
-xffchopn clkb chopb VSS VSS VDRV VDRV qchopn sky130_fd_sc_hd__dfxtp_1  $ CHOPN = this
+* One flip-flop a signal with both outputs: the two sides of a pair leave the same slave latch, so they see the
+* same clock-to-output delay, and half the flip-flops load the clock.
+xffdrv clkb DRV VSS VSS VDRV VDRV qdrv qdrvb sky130_fd_sc_hd__dfxbp_1     $ DRVP = not of qdrvb, DRVN = not of qdrv
+xffchop clkb CHOP VSS VSS VDRV VDRV qchop qchopb sky130_fd_sc_hd__dfxbp_1  $ CHOPP = qchop, CHOPN = qchopb
 
 * bridge drive predrivers
 * The kit's high-threshold PMOS makes rising edges slow, so the predrivers are strong to keep the skew small.
 * The wide stages are drawn as single multi-finger devices; as kit cells they cost a transistor model per finger.
-xpredp1 qdrvp VSS VSS VDRV VDRV pdp1 sky130_fd_sc_hd__inv_2
+xpredp1 qdrvb VSS VSS VDRV VDRV pdp1 sky130_fd_sc_hd__inv_2
 xpredp2n pdp2 pdp1 VSS VSS sky130_fd_pr__nfet_01v8 w=7.8 l=0.15 nf=12 ad=1.13 as=1.35 pd=11.3 ps=13.5             $ the kit inv_12's widths as one 12-finger device
 xpredp2p pdp2 pdp1 VDRV VDRV sky130_fd_pr__pfet_01v8_hvt w=12 l=0.15 nf=12 ad=1.74 as=2.09 pd=15.5 ps=18.6           $ kit inv_12 pmos widths
-xpredn1 qdrvn VSS VSS VDRV VDRV pdn1 sky130_fd_sc_hd__inv_2
+xpredn1 qdrv VSS VSS VDRV VDRV pdn1 sky130_fd_sc_hd__inv_2
 xpredn2n pdn2 pdn1 VSS VSS sky130_fd_pr__nfet_01v8 w=7.8 l=0.15 nf=12 ad=1.13 as=1.35 pd=11.3 ps=13.5             $ matched to xpredp2n
 xpredn2p pdn2 pdn1 VDRV VDRV sky130_fd_pr__pfet_01v8_hvt w=12 l=0.15 nf=12 ad=1.74 as=2.09 pd=15.5 ps=18.6           $ matched to xpredp2p
 
@@ -40,22 +35,20 @@ xdrvnp DRVN pdn2 VDRV VDRV sky130_fd_pr__pfet_01v8 w=96 l=0.15 ad=13.92 as=15.66
 xdrvnn DRVN pdn2 VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=3.48 as=4.06 pd=27.5 ps=32.1          $ matched to xdrvpn
 
 * chopper drive
-xchopp1 qchopp VSS VSS VDRV VDRV cpp1 sky130_fd_sc_hd__inv_2
+xchopp1 qchop VSS VSS VDRV VDRV cpp1 sky130_fd_sc_hd__inv_2
 xchopp2n CHOPP cpp1 VSS VSS sky130_fd_pr__nfet_01v8 w=5.2 l=0.15 nf=8 ad=0.75 as=0.9 pd=7.5 ps=9.0                  $ the kit inv_8's widths: 150 fF of switch gates in about 100 ps
 xchopp2p CHOPP cpp1 VDRV VDRV sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 nf=8 ad=1.16 as=1.39 pd=10.3 ps=12.4              $ kit inv_8 pmos widths
-xchopn1 qchopn VSS VSS VDRV VDRV cpn1 sky130_fd_sc_hd__inv_2
+xchopn1 qchopb VSS VSS VDRV VDRV cpn1 sky130_fd_sc_hd__inv_2
 xchopn2n CHOPN cpn1 VSS VSS sky130_fd_pr__nfet_01v8 w=5.2 l=0.15 nf=8 ad=0.75 as=0.9 pd=7.5 ps=9.0                  $ matched to xchopp2n
 xchopn2p CHOPN cpn1 VDRV VDRV sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 nf=8 ad=1.16 as=1.39 pd=10.3 ps=12.4              $ matched to xchopp2p
 
 * estimated wire loads
 cw_vdrv VDRV VSS 50f
 cw_clkb clkb VSS 10f
-cw_drvb drvb VSS 2f
-cw_chopb chopb VSS 2f
-cw_qdrvp qdrvp VSS 3f
-cw_qdrvn qdrvn VSS 3f
-cw_qchopp qchopp VSS 3f
-cw_qchopn qchopn VSS 3f
+cw_qdrv qdrv VSS 3f
+cw_qdrvb qdrvb VSS 3f
+cw_qchop qchop VSS 3f
+cw_qchopb qchopb VSS 3f
 cw_pdp1 pdp1 VSS 2f
 cw_pdn1 pdn1 VSS 2f
 cw_pdp2 pdp2 VSS 15f

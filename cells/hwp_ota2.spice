@@ -5,21 +5,21 @@
 XMBD IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * tail and top current sources
-* tail 2 uA, a copy of the diode
-XMT TAIL IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* tail 4 uA, two copies of the diode, so that the PHI2 transfer settles within its step at ss_cold
+XMT TAIL IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * top sources 1 uA each, half the diode width
 XMTP TOPP IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMTN TOPN IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * input pair
-* wide for weak inversion (gm/I near 25 /V at 1 uA); bulk on the tail removes body effect at 1.62 V
+* wide for moderate inversion (gm/I near 15 /V at 2 uA, 28 uS at tt); bulk on the tail removes body effect at 1.62 V
 XM1 FOLDP INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XM2 FOLDN INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * folding sinks under common-mode control
-* 2 uA each at 2 uA per square, matched to the reference diode on VBN
-XMSP FOLDP CMC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMSN FOLDN CMC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 3 uA each at 2 uA per square, matched to the reference diode on VBN, so the cascodes keep 1 uA
+XMSP FOLDP CMC VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMSN FOLDN CMC VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * cascodes
 * short and wide so that the folding node pole sits far above the unity-gain frequency
@@ -41,7 +41,7 @@ XMB5 VCN IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 ad=0.145 as=0.145 p
 XMB6 VCN VCN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * switched-capacitor common-mode feedback
-* sensing capacitors, 50 fF each against about 50 fF of sink gate capacitance
+* sensing capacitors, 50 fF each against about 75 fF of sink gate capacitance
 XCCP OUTP CMC sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCCN OUTN CMC sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * refresh capacitors, 250 fF: 70 % of the error removed per cycle, so the three reset cycles settle the common mode

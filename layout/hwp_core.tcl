@@ -943,7 +943,1137 @@ proc draw_hwp_chopper {} {
     select clear
 }
 
-# draw_hwp_opamp and draw_hwp_core, the assembled cell, come here.
+# geometry of a kit MOSFET with its gate contacts on one side, relative to its origin
+# kind n or p, side top or bottom. The generator shifts the channel away from the contacts, and its
+# diffusion strips span the channel; pads are the per-finger gate contacts on metal1.
+proc hwp_opamp_mos {kind w l nf side} {
+    set pitch [expr {$l + 0.29}]
+    if {$kind eq "p"} {
+        lassign {0.655 0.18 0.205} grow shift gap
+    } else {
+        lassign {0.63 0.155 0.16} grow shift gap
+    }
+    set s [expr {$side eq "top" ? -$shift : $shift}]
+    set lo [expr {-$w / 2.0 + $s}]
+    set hi [expr {$w / 2.0 + $s}]
+    if {$side eq "top"} {
+        set pad [list [expr {$hi + $gap}] [expr {$hi + $gap + 0.23}]]
+    } else {
+        set pad [list [expr {$lo - $gap - 0.23}] [expr {$lo - $gap}]]
+    }
+    set strips {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        lappend strips [expr {($k - $nf / 2.0) * $pitch}]
+    }
+    set fingers {}
+    for {set k 0} {$k < $nf} {incr k} {
+        lappend fingers [expr {($k + 0.5 - $nf / 2.0) * $pitch}]
+    }
+    return [dict create hx [expr {$nf * $pitch / 2.0 + 0.57}] hy [expr {$w / 2.0 + $grow}] \
+        lo $lo hi $hi pad $pad strips $strips fingers $fingers half [expr {max($l / 2.0 - 0.02, 0.145)}]]
+}
+
+# kit device drawn at the origin; returns its outline's half sizes in um, before any turn
+proc hwp_opamp_make {name model args} {
+    device_centred $name $model 0 0 {*}$args
+    set outline [cellname property [instance list celldef $name] FIXED_BBOX]
+    return [list [expr {0.005 * [lindex $outline 2]}] [expr {0.005 * [lindex $outline 3]}]]
+}
+
+# turn a device drawn at the origin clockwise by a multiple of 90 degrees, flip it left to right, and move
+# its origin to (x, y)
+proc hwp_opamp_move {name turn flip x y} {
+    select cell $name
+    if {$turn != 0} {clockwise $turn -origin}
+    if {$flip} {sideways}
+    if {$x != 0} {move [expr {$x > 0 ? "e" : "w"}] [um [expr {abs($x)}]]}
+    if {$y != 0} {move [expr {$y > 0 ? "n" : "s"}] [um [expr {abs($y)}]]}
+    select clear
+}
+
+# metal1 tap on a poly contact that the generator leaves on li only
+proc hwp_opamp_tap {x y} {
+    square li $x $y 0.4
+    square mcon $x $y 0.17
+    square metal1 $x $y 0.32
+}
+
+# rectangle given by its distance from the centre line, drawn on one side (-1 left, 1 right)
+proc hwp_opamp_rect {side layer u1 y1 u2 y2} {
+    set a [expr {$side * $u1}]
+    set b [expr {$side * $u2}]
+    rect $layer [expr {min($a, $b)}] [expr {min($y1, $y2)}] [expr {max($a, $b)}] [expr {max($y1, $y2)}]
+}
+
+# metal4 down to metal2 at one point
+proc hwp_opamp_drop {x y} {
+    square via3 $x $y 0.32
+    square metal4 $x $y 0.6
+    square metal3 $x $y 0.8
+    square m3c $x $y 0.28
+    square metal2 $x $y 0.4
+}
+
+proc draw_hwp_opamp {} {
+    new_cell hwp_opamp
+
+    # sizes, in um, as in cells/hwp_opamp.spice
+    set pair {10 1 20}            ;# xm1a to xm2b: finger width, length, fingers (w = 200)
+    set nunit {2 4}               ;# nmos unit: w, l
+    set punit {1 1}               ;# pmos unit: w, l
+    set reference {3 1 8}         ;# xmref: finger width, length, fingers (w = 24)
+    set nbias_mirror {3 1 4}      ;# xmnb (w = 12)
+    set error_pair {4 1 2}        ;# xma, xmb (w = 8)
+    set output_n {4 0.5 6}        ;# xm5, xm7 (w = 24)
+    set output_p {5 1 7}          ;# xm6, xm8 (w = 35)
+    set gate_resistor {0.42 20}   ;# xrgp1 to xrgn2: w, l
+    set reset_p {0.42 0.35}       ;# xrestp, xrestn
+    set clamp {1 0.15}            ;# xclamp
+    set coupling 22.3             ;# xccp1 to xccn2, a side
+    set miller 29              ;# xczp, xczn
+    set bypass 7                  ;# xcsp, xcsn
+    set nulling {1 230 5}         ;# xrzp, xrzn: w, l, segments (odd: the ends lie at opposite sides)
+    set bend 0.53                 ;# Magic extracts a w = 1 snake this much shorter per bend; Rz's segments make it up
+    set sense {0.35 364 8}        ;# xrsp1 to xrsn4: w, l, segments (even: both ends lie at one side)
+
+    # floorplan, in um; x runs from the centre line, u is the distance from it on either side
+    # The wings follow the capacitor and Rz sizes, the height the coupling units, which stack under the gate line
+    # in the wing's inner column (capm.11 keeps other metal3 1.34 um from a capm).
+    set rail 0.72
+    set height [expr {max(50.0, 2 * $coupling + 5.4)}]
+    set ytop_ring [expr {$height - 0.6}]                 ;# ring lines under the VDD rail
+    set u_inner 40.5                                     ;# coupling units' capm, near edge
+    set u_outp [expr {$u_inner + $coupling + 3.3}]       ;# OUTP on metal3 between the capacitor columns
+    set u_outer [expr {$u_outp + 1.9}]                   ;# Miller and bypass capm, near edge; bottom plates reach OUTP
+    set u_nmos 38.5                                      ;# output nmos ring, near edge
+    lassign $nulling w l nx
+    set rz_segment [expr {($l + ($nx - 1) * $bend) / double($nx)}]
+    lassign [hwp_opamp_make xrzp res_generic_po w $w l $rz_segment nx $nx snake 1] rz_cross rz_half
+    set hx5 [expr {[lindex $output_n 2] * ([lindex $output_n 1] + 0.29) / 2.0 + 0.57}]
+    set urz [expr {$u_nmos + 2 * $hx5 + 0.62 + $rz_half}]
+    set u_zp [expr {max($u_outer + $miller + 1.85, $urz + $rz_half + 0.3)}]   ;# zp's drop, past the Miller capm
+    set width2 [expr {$u_zp + 1.3}]                      ;# half the cell width
+    set u_vss [expr {$width2 - 0.3}]                     ;# VSS strip along each side edge
+
+    # supply rails
+    rect metal1 -$width2 0 $width2 $rail
+    rect metal1 -$width2 [expr {$height - $rail}] $width2 $height
+
+    # nmos row
+    # dummy, loads a b a b, tbias source, nbias diode, error-amplifier tail, loads b a b a, dummy
+    # Every unit has one gate contact, at the top; drains face the centre line.
+    lassign $nunit w l
+    set g [hwp_opamp_mos n $w $l 1 top]
+    set pitch [expr {2 * [dict get $g hx]}]
+    set yn [expr {0.6 + [dict get $g hy]}]
+    set strip [lindex [dict get $g strips] 1]
+    set ylo [expr {$yn + [dict get $g lo]}]
+    set yhi [expr {$yn + [dict get $g hi]}]
+    lassign [dict get $g pad] pad1 pad2
+    set gate1 [expr {$yn + $pad1}]
+    set gate2 [expr {$yn + $pad2}]
+    set half [dict get $g half]
+    set ymid [expr {($ylo + $yhi) / 2.0}]
+    set yxp [expr {$ymid + 0.6}]   ;# drain tracks
+    set yxn [expr {$ymid - 0.6}]
+    set row {xdummyn1 xm3a xm4a xm3b xm4b xmtn xmnd xmet xm4c xm3c xm4d xm3d xdummyn2}
+    set drains [dict create xp {} xn {}]
+    for {set k -6} {$k <= 6} {incr k} {
+        set name [lindex $row [expr {$k + 6}]]
+        set x [expr {$k * $pitch}]
+        device_centred $name nfet_01v8 $x $yn w $w l $l nf 1 botc 0
+        set drain [expr {$k <= 0 ? $x + $strip : $x - $strip}]
+        set source [expr {2 * $x - $drain}]
+        rect metal1 [expr {$source - 0.115}] 0.3 [expr {$source + 0.115}] $ylo
+        switch -glob $name {
+            xdummy* {
+                # drain to the rail too, gate to the outer strip
+                rect metal1 [expr {$drain - 0.115}] 0.3 [expr {$drain + 0.115}] $ylo
+                set outer [expr {$k < 0 ? $x - $strip : $x + $strip}]
+                rect metal1 [expr {$outer - 0.115}] $yhi [expr {$outer + 0.115}] $gate2
+                rect metal1 [expr {min($outer, $x) - 0.115}] $gate1 [expr {max($outer, $x) + 0.115}] $gate2
+            }
+            xm3* {dict lappend drains xp $drain; via1 $drain $yxp}
+            xm4* {dict lappend drains xn $drain; via1 $drain $yxn}
+            xmnd {rect metal1 [expr {$drain - 0.115}] $yhi [expr {$drain + 0.115}] $gate2}
+            xmtn {set x_tbias $drain; via1 $drain $ymid; via2 $drain $ymid}
+            xmet {set x_eat $drain; via1 $drain $ymid; via2 $drain $ymid}
+        }
+    }
+    # nbias gate bar over the ten units between the dummies
+    set xbar [expr {5 * $pitch + $half}]
+    rect metal1 -$xbar $gate1 $xbar $gate2
+    set x_nbias -1.5
+    set ynb [expr {($gate1 + $gate2) / 2.0}]
+    via1 $x_nbias $ynb
+    via2 $x_nbias $ynb
+    # ring to the rail
+    rect mcon [expr {-6 * $pitch - 2.0}] 0.515 [expr {6 * $pitch + 2.0}] 0.685
+
+    # input pair
+    # 2x2 cross: xm1a xm2a over xm2b xm1b, in one well on the tail. Top-row gates are contacted at the top,
+    # bottom-row gates at the bottom; sources run to a bar on the shared middle ring.
+    lassign $pair w l nf
+    set gt [hwp_opamp_mos p $w $l $nf top]
+    set gb [hwp_opamp_mos p $w $l $nf bottom]
+    set qx [dict get $gt hx]
+    set qy [dict get $gt hy]
+    set yqb 12.0
+    set yqm [expr {$yqb + $qy}]
+    set yqt [expr {$yqb + 2 * $qy}]
+    set x_left -28.5              ;# xp riser beside the pair, x_right for xn
+    set x_right 28.5
+    set quad [list xm1a -1 $yqt $gt xp xm2a 1 $yqt $gt xn xm2b -1 $yqb $gb xn xm1b 1 $yqb $gb xp]
+    foreach {name sx yc g net} $quad {
+        set xc [expr {$sx * $qx}]
+        set side [expr {$yc > $yqm ? "top" : "bottom"}]
+        if {$side eq "top"} {
+            device_centred $name pfet_01v8_lvt $xc $yc w $w l $l nf $nf botc 0
+        } else {
+            device_centred $name pfet_01v8_lvt $xc $yc w $w l $l nf $nf topc 0
+        }
+        set ylo [expr {$yc + [dict get $g lo]}]
+        set yhi [expr {$yc + [dict get $g hi]}]
+        set ymid [expr {($ylo + $yhi) / 2.0}]
+        set ytrack $ymid
+        dict set qtrack $name $ytrack
+        set k 0
+        foreach xs [dict get $g strips] {
+            set xs [expr {$xc + $xs}]
+            if {$k % 2 == 0} {
+                # source to the middle bar
+                if {$side eq "top"} {
+                    rect metal1 [expr {$xs - 0.115}] [expr {$yqm - 0.2}] [expr {$xs + 0.115}] $ylo
+                } else {
+                    rect metal1 [expr {$xs - 0.115}] $yhi [expr {$xs + 0.115}] [expr {$yqm + 0.2}]
+                }
+            } else {
+                via1 $xs $ytrack
+            }
+            incr k
+        }
+        # gate bar
+        lassign [dict get $g pad] pad1 pad2
+        set fingers [dict get $g fingers]
+        set half [dict get $g half]
+        rect metal1 [expr {$xc + [lindex $fingers 0] - $half}] [expr {$yc + $pad1}] \
+            [expr {$xc + [lindex $fingers end] + $half}] [expr {$yc + $pad2}]
+        dict set qgate $name [expr {$yc + ($pad1 + $pad2) / 2.0}]
+    }
+    # drain tracks, each over its own device: the top row's out to the risers beside the pair, the bottom
+    # row's down on metal3 to the nmos row's tracks
+    set xfirst [expr {$qx + [lindex [dict get $gt strips] 1] - 0.2}]
+    set xlast [expr {$qx + [lindex [dict get $gt strips] end-1] + 0.2}]
+    set y [dict get $qtrack xm1a]
+    rect metal2 [expr {$x_left - 0.2}] [expr {$y - 0.2}] -$xfirst [expr {$y + 0.2}]
+    rect metal2 $xfirst [expr {$y - 0.2}] [expr {$x_right + 0.2}] [expr {$y + 0.2}]
+    set y [dict get $qtrack xm1b]
+    rect metal2 -$xlast [expr {$y - 0.2}] -$xfirst [expr {$y + 0.2}]
+    rect metal2 $xfirst [expr {$y - 0.2}] $xlast [expr {$y + 0.2}]
+    set x_down 14.0
+    foreach x [list -$x_down $x_down] ylow [list $yxn $yxp] {
+        via2 $x $y
+        via2 $x $ylow
+        rect metal3 [expr {$x - 0.3}] $ylow [expr {$x + 0.3}] $y
+    }
+    # tail: middle bar on the shared ring, risers at +-9 um
+    rect metal1 [expr {-2 * $qx}] [expr {$yqm - 0.2}] [expr {2 * $qx}] [expr {$yqm + 0.2}]
+    rect mcon [expr {-2 * $qx + 0.3}] [expr {$yqm - 0.085}] [expr {2 * $qx - 0.3}] [expr {$yqm + 0.085}]
+    set x_tail 9.0
+    foreach x [list -$x_tail $x_tail] {
+        via1 $x $yqm
+        via2 $x $yqm
+    }
+    # inputs: INP's riser at x = -20 um and INN's at 20 um run over the pair to the top edge, and runs under
+    # the pair reach the bottom-row gates
+    set x_in 20.0
+    set x_drop 7.0
+    set yinn [expr {$yqb - 6.35}]
+    set yinp [expr {$yqb - 7.05}]
+    foreach {net sx ybar yrun} [list INP -1 [dict get $qgate xm1a] $yinp INN 1 [dict get $qgate xm2a] $yinn] {
+        set x [expr {$sx * $x_in}]
+        via1 $x $ybar
+        via2 $x $ybar
+        via2 $x $yrun
+        rect metal3 [expr {$x - 0.3}] [expr {$yrun - 0.3}] [expr {$x + 0.3}] [expr {$height - 0.05}]
+        set xd [expr {-$sx * $x_drop}]
+        rect metal2 [expr {min($x, $xd) - 0.2}] [expr {$yrun - 0.2}] [expr {max($x, $xd) + 0.2}] [expr {$yrun + 0.2}]
+        set y_bottom_gate [dict get $qgate [expr {$net eq "INP" ? "xm1b" : "xm2b"}]]
+        via1 $xd $yrun
+        rect metal1 [expr {$xd - 0.15}] $yrun [expr {$xd + 0.15}] $y_bottom_gate
+        dict set top_pins $net $x
+    }
+
+    # pmos row
+    # dummy, tc tf tf tc tf, cmctl diode, tbias diode, cmref diode, tf tc tf tf tc, dummy
+    # Gate contacts at the bottom, sources up to the rail, drains facing the centre line.
+    lassign $punit w l
+    set g [hwp_opamp_mos p $w $l 1 bottom]
+    set ppitch [expr {2 * [dict get $g hx]}]
+    set yp [expr {$ytop_ring - [dict get $g hy]}]
+    set pstrip [lindex [dict get $g strips] 1]
+    set ylo [expr {$yp + [dict get $g lo]}]
+    set yhi [expr {$yp + [dict get $g hi]}]
+    lassign [dict get $g pad] pad1 pad2
+    set gate1 [expr {$yp + $pad1}]
+    set gate2 [expr {$yp + $pad2}]
+    set phalf [dict get $g half]
+    set ytail [expr {($ylo + $yhi) / 2.0}]
+    set ygate(tbias) [expr {$yp - 2.05}]
+    set ygate(cmctl) [expr {$yp - 2.65}]
+    set ygate(cmref) [expr {$yp - 3.25}]
+    set prow {
+        xdummyp1 - xmtc1 cmctl xmtf1 tbias xmtf2 tbias xmtc2 cmctl xmtf3 tbias xmd cmctl xmtd tbias
+        xmd2 cmref xmtf4 tbias xmtc3 cmctl xmtf5 tbias xmtf6 tbias xmtc4 cmctl xdummyp2 -
+    }
+    set k -7
+    set gspan [dict create tbias {} cmctl {} cmref {}]
+    foreach {name net} $prow {
+        set x [expr {$k * $ppitch}]
+        device_centred $name pfet_01v8_lvt $x $yp w $w l $l nf 1 topc 0
+        set drain [expr {$k <= 0 ? $x + $pstrip : $x - $pstrip}]
+        set source [expr {2 * $x - $drain}]
+        rect metal1 [expr {$source - 0.115}] $yhi [expr {$source + 0.115}] [expr {$height - 0.3}]
+        if {$net eq "-"} {
+            rect metal1 [expr {$drain - 0.115}] $yhi [expr {$drain + 0.115}] [expr {$height - 0.3}]
+            rect metal1 [expr {$source - 0.115}] $gate1 [expr {$source + 0.115}] $ylo
+            rect metal1 [expr {min($source, $x) - 0.115}] $gate1 [expr {max($source, $x) + 0.115}] $gate2
+        } else {
+            if {$name in {xmd xmtd xmd2}} {
+                # diode: drain to its own gate pad
+                rect metal1 [expr {$drain - 0.115}] $gate1 [expr {$drain + 0.115}] $ylo
+                rect metal1 [expr {min($drain, $x) - 0.115}] $gate1 [expr {max($drain, $x) + 0.115}] $gate2
+            } else {
+                via1 $drain $ytail
+                lappend tail_drains $drain
+            }
+            rect metal1 [expr {$x - 0.13}] $ygate($net) [expr {$x + 0.13}] $gate2
+            via1 $x $ygate($net)
+            dict lappend gspan $net $x
+        }
+        incr k
+    }
+    # rings to the VDD rail
+    rect mcon [expr {-7 * $ppitch - 0.8}] [expr {$ytop_ring - 0.085}] [expr {7 * $ppitch + 0.8}] [expr {$ytop_ring + 0.085}]
+    # tail track, with the risers from the pair
+    rect metal2 [expr {[lindex $tail_drains 0] - 0.16}] [expr {$ytail - 0.15}] \
+        [expr {[lindex $tail_drains end] + 0.16}] [expr {$ytail + 0.15}]
+    foreach x [list -$x_tail $x_tail] {
+        via2 $x $ytail
+        rect metal3 [expr {$x - 0.3}] $yqm [expr {$x + 0.3}] $ytail
+    }
+    # tbias from the nmos row
+    via2 $x_tbias $ygate(tbias)
+    rect metal3 [expr {$x_tbias - 0.3}] [expr {$yn - 0.3}] [expr {$x_tbias + 0.3}] $ygate(tbias)
+
+    # xmref and xmnb, left of the pmos row
+    # One well and one gate bar on IBIAS; xmref's drains on the IBIAS track, xmnb's on the nbias track.
+    lassign $reference w l nf_ref
+    set nf_nb [lindex $nbias_mirror 2]
+    set gr [hwp_opamp_mos p $w $l $nf_ref bottom]
+    set gn [hwp_opamp_mos p $w $l $nf_nb bottom]
+    set yr [expr {$ytop_ring - [dict get $gr hy]}]
+    set x_nb [expr {-7.5 * $ppitch - 0.8 - [dict get $gn hx]}]
+    set x_ref [expr {$x_nb - [dict get $gn hx] - [dict get $gr hx]}]
+    device_centred xmnb pfet_01v8_lvt $x_nb $yr w $w l $l nf $nf_nb topc 0
+    device_centred xmref pfet_01v8_lvt $x_ref $yr w $w l $l nf $nf_ref topc 0
+    set ylo [expr {$yr + [dict get $gr lo]}]
+    set yhi [expr {$yr + [dict get $gr hi]}]
+    set ybias [expr {($ylo + $yhi) / 2.0}]
+    lassign [dict get $gr pad] pad1 pad2
+    set bar1 [expr {$yr + $pad1}]
+    set bar2 [expr {$yr + $pad2}]
+    foreach {name xc g} [list xmref $x_ref $gr xmnb $x_nb $gn] {
+        set k 0
+        set first {}
+        foreach xs [dict get $g strips] {
+            set xs [expr {$xc + $xs}]
+            if {$k % 2 == 0} {
+                rect metal1 [expr {$xs - 0.115}] $yhi [expr {$xs + 0.115}] [expr {$height - 0.3}]
+            } else {
+                via1 $xs $ybias
+                lappend first $xs
+            }
+            incr k
+        }
+        dict set bias_drains $name $first
+    }
+    rect mcon [expr {$x_ref - [dict get $gr hx] + 0.5}] [expr {$ytop_ring - 0.085}] [expr {$x_nb + [dict get $gn hx] - 0.5}] \
+        [expr {$ytop_ring + 0.085}]
+    # the reset switches sit just past xmref; IBIAS rises on their inner strips
+    lassign $reset_p w l
+    set hx_reset [dict get [hwp_opamp_mos p $w $l 1 top] hx]
+    set u_reset [expr {[dict get $gr hx] - $x_ref + 0.6 + $hx_reset}]
+    set u_ibias [expr {$u_reset - $l / 2.0 - 0.145}]
+    set xs [dict get $bias_drains xmref]
+    rect metal2 -$u_ibias [expr {$ybias - 0.15}] [expr {[lindex $xs end] + 0.16}] [expr {$ybias + 0.15}]
+    set xs [dict get $bias_drains xmnb]
+    rect metal2 [expr {[lindex $xs 0] - 0.16}] [expr {$ybias - 0.15}] [expr {[lindex $xs end] + 0.16}] [expr {$ybias + 0.15}]
+    # gate bar, out to the IBIAS riser
+    set u_bar [expr {[dict get $gr hx] - $x_ref + 0.215}]
+    rect metal1 -$u_bar $bar1 [expr {$x_nb + [lindex [dict get $gn fingers] end] + [dict get $gn half]}] $bar2
+    set ygb [expr {($bar1 + $bar2) / 2.0}]
+    via1 [expr {-$u_bar + 0.2}] $ygb
+    rect metal2 [expr {-$u_ibias - 0.15}] [expr {$ygb - 0.13}] [expr {-$u_bar + 0.36}] [expr {$ygb + 0.13}]
+    # one well for the pmos row, xmnb and xmref
+    rect nwell [expr {$x_ref - [dict get $gr hx] - 0.265}] [expr {$yr - [dict get $gr hy] - 0.265}] \
+        [expr {7.5 * $ppitch + 0.265}] [expr {$ytop_ring + 0.265}]
+    # nbias: riser from the nmos bar, then a track under the pmos gates over to xmnb
+    set y_nbias [expr {$ygate(cmref) - 1.5}]
+    via2 $x_nbias $y_nbias
+    rect metal3 [expr {$x_nbias - 0.3}] [expr {$ynb - 0.3}] [expr {$x_nbias + 0.3}] [expr {$y_nbias + 0.3}]
+    rect metal2 [expr {$x_nb - 0.15}] [expr {$y_nbias - 0.15}] [expr {$x_nbias + 0.2}] [expr {$y_nbias + 0.15}]
+    rect metal2 [expr {$x_nb - 0.15}] [expr {$y_nbias - 0.15}] [expr {$x_nb + 0.15}] $ybias
+
+    # clamp and error amplifier, in the band over the pair
+    # VSS comes up on a metal1 line at x = 33 um to the clamp's and the error pair's rings.
+    set x_vss 33.0
+    set y_vss_line 29.9
+    rect metal1 -1.0 [expr {$y_vss_line - 0.15}] [expr {$x_vss + 0.15}] [expr {$y_vss_line + 0.15}]
+    lassign $clamp w l
+    set g [hwp_opamp_mos n $w $l 1 top]
+    set ycl [expr {$y_vss_line + [dict get $g hy]}]
+    device_centred xclamp nfet_01v8 0 $ycl w $w l $l nf 1 botc 0
+    rect mcon -0.5 [expr {$y_vss_line - 0.085}] 0.5 [expr {$y_vss_line + 0.085}]
+    set ymid [expr {$ycl + ([dict get $g lo] + [dict get $g hi]) / 2.0}]
+    set cstrip [lindex [dict get $g strips] 1]
+    set y_clamp_xp [expr {$ymid + 0.25}]
+    set y_clamp_xn [expr {$ymid - 0.25}]
+    via1 -$cstrip $y_clamp_xp
+    via1 $cstrip $y_clamp_xn
+    lassign [dict get $g pad] pad1 pad2
+    set yrst [expr {$ycl + ($pad1 + $pad2) / 2.0}]
+    # contacted 0.3 um above the pad, clear of the strips
+    rect metal1 -0.145 $yrst 0.145 [expr {$yrst + 0.46}]
+    set yrst [expr {$yrst + 0.3}]
+    via1 0 $yrst
+    via2 0 $yrst
+    rect metal3 -0.3 $yrst 0.3 [expr {$height - 0.05}]
+    # xp and xn up the sides of the pair to the clamp
+    rect metal2 [expr {$x_left - 0.2}] [expr {$yxp - 0.14}] [expr {$x_left + 0.2}] [expr {$y_clamp_xp + 0.15}]
+    rect metal2 [expr {$x_left - 0.2}] [expr {$y_clamp_xp - 0.15}] [expr {-$cstrip + 0.16}] [expr {$y_clamp_xp + 0.15}]
+    rect metal2 [expr {$x_right - 0.2}] [expr {$yxn - 0.14}] [expr {$x_right + 0.2}] [expr {$y_clamp_xn + 0.15}]
+    rect metal2 [expr {$cstrip - 0.16}] [expr {$y_clamp_xn - 0.15}] [expr {$x_right + 0.2}] [expr {$y_clamp_xn + 0.15}]
+    # nmos row tracks, out to the risers
+    set xs [dict get $drains xp]
+    rect metal2 [expr {$x_left - 0.2}] [expr {$yxp - 0.14}] [expr {[lindex $xs end] + 0.16}] [expr {$yxp + 0.14}]
+    set xs [dict get $drains xn]
+    rect metal2 [expr {[lindex $xs 0] - 0.16}] [expr {$yxn - 0.14}] [expr {$x_right + 0.2}] [expr {$yxn + 0.14}]
+
+    # error pair: xma then xmb, gates at the bottom, sources on the eat track, drains up to the pmos gate tracks
+    lassign $error_pair w l nf
+    set g [hwp_opamp_mos n $w $l $nf bottom]
+    set yea 37.0
+    set x_ma 24.0
+    set x_mb [expr {$x_ma + 2 * [dict get $g hx]}]
+    set ylo [expr {$yea + [dict get $g lo]}]
+    set yhi [expr {$yea + [dict get $g hi]}]
+    set yeat [expr {($ylo + $yhi) / 2.0}]
+    lassign [dict get $g pad] pad1 pad2
+    set gate1 [expr {$yea + $pad1}]
+    set gate2 [expr {$yea + $pad2}]
+    foreach {name xc net} [list xma $x_ma cmctl xmb $x_mb cmref] {
+        device_centred $name nfet_01v8_lvt $xc $yea w $w l $l nf $nf topc 0
+        set k 0
+        foreach xs [dict get $g strips] {
+            set xs [expr {$xc + $xs}]
+            if {$k % 2 == 0} {
+                via1 $xs $yeat
+            } else {
+                rect metal1 [expr {$xs - 0.115}] $yhi [expr {$xs + 0.115}] [expr {$ygate($net) + 0.16}]
+                via1 $xs $ygate($net)
+                dict lappend gspan $net $xs
+            }
+            incr k
+        }
+        set fingers [dict get $g fingers]
+        set half [dict get $g half]
+        rect metal1 [expr {$xc + [lindex $fingers 0] - $half}] $gate1 [expr {$xc + [lindex $fingers end] + $half}] $gate2
+    }
+    set xlast [expr {$x_mb + [lindex [dict get $g strips] end]}]
+    rect metal2 [expr {$x_eat - 0.3}] [expr {$yeat - 0.15}] [expr {$xlast + 0.16}] [expr {$yeat + 0.15}]
+    via2 $x_eat $yeat
+    rect metal3 [expr {$x_eat - 0.3}] [expr {$yn - 0.3}] [expr {$x_eat + 0.3}] $yeat
+    # rings to the VSS line
+    set yring [expr {$yea - [dict get $g hy]}]
+    rect metal1 [expr {$x_ma - 1.5}] [expr {$yring - 0.15}] [expr {$x_vss + 0.15}] [expr {$yring + 0.15}]
+    rect mcon [expr {$x_ma - 1.4}] [expr {$yring - 0.085}] [expr {$x_mb + 1.5}] [expr {$yring + 0.085}]
+    rect metal1 [expr {$x_vss - 0.15}] 0.3 [expr {$x_vss + 0.15}] [expr {$yring + 0.15}]
+    # cms into xma's gate, VCM_OUT from xmb's gate to the top edge
+    set y_cms 33.0
+    set ygb [expr {($gate1 + $gate2) / 2.0}]
+    set x_cms [expr {$x_ma + [lindex [dict get $g fingers] 0]}]
+    via1 $x_cms $ygb
+    rect metal2 [expr {$x_cms - 0.15}] $y_cms [expr {$x_cms + 0.15}] $ygb
+    set x_vcm [expr {$x_mb + [lindex [dict get $g fingers] end]}]
+    via1 $x_vcm $ygb
+    via2 $x_vcm $ygb
+    rect metal3 [expr {$x_vcm - 0.3}] $ygb [expr {$x_vcm + 0.3}] [expr {$height - 0.05}]
+    dict set top_pins VCM_OUT $x_vcm
+
+    # pmos gate tracks, out to the error pair
+    foreach net {tbias cmctl cmref} {
+        set xs [lsort -real [dict get $gspan $net]]
+        rect metal2 [expr {[lindex $xs 0] - 0.16}] [expr {$ygate($net) - 0.15}] \
+            [expr {[lindex $xs end] + 0.16}] [expr {$ygate($net) + 0.15}]
+    }
+
+    # wings
+    # Each side holds its output stage, capacitors and resistors; the right side is the mirror image of the left.
+    # Under the capacitors, from the bottom: the output nmos and Rz, the xp line, the sense string, the lines for
+    # cms, RSTB, OUTP and IBIAS, and at the top the reset switch, the output pmos and the gate resistors.
+    set y_wing_xp 8.3
+    set y_rstb 41.1
+    set y_outp 42.4
+    set y_ibias 44.5
+    set y_ibias_centre 42.7
+    set u_link 47.5               ;# sense string ends
+
+    # lines across the cell
+    rect metal2 -$width2 [expr {$y_rstb - 0.15}] $width2 [expr {$y_rstb + 0.15}]
+    rect metal2 -$u_ibias [expr {$y_ibias_centre - 0.15}] $u_ibias [expr {$y_ibias_centre + 0.15}]
+    set u_cms [expr {$u_outer + $bypass + 2.0}]
+    rect metal2 -$u_cms [expr {$y_cms - 0.15}] $u_cms [expr {$y_cms + 0.15}]
+
+    # one well under the top band, all on VDD
+    lassign $gate_resistor w l
+    set grg [hwp_opamp_mos p $w $l 1 top]
+    set hx_rg [dict get $grg hx]
+    set yrg [expr {$ytop_ring - $w / 2.0 - 0.83}]
+    set hx6 [expr {[lindex $output_p 2] * ([lindex $output_p 1] + 0.29) / 2.0 + 0.57}]
+    set u6 [expr {$u_reset + $hx_reset + 0.62 + $hx6}]
+    set u_rg1 [expr {$u6 + $hx6 + 0.63 + $hx_rg}]
+    set u_rg2 [expr {$u_rg1 + 2 * $hx_rg}]
+    rect nwell [expr {-$u_rg2 - $hx_rg - 0.265}] [expr {$yrg - $w / 2.0 - 1.095}] \
+        [expr {$u_rg2 + $hx_rg + 0.265}] [expr {$ytop_ring + 0.265}]
+
+    foreach side {-1 1} {
+        if {$side < 0} {
+            set n [dict create m5 xm5 m6 xm6 cc1 xccp1 cc2 xccp2 cz xczp cs xcsp rg1 xrgp1 rg2 xrgp2 \
+                rest xrestp rz xrzp r1 xrsp1 r2 xrsp2 r3 xrsp3 r4 xrsp4]
+        } else {
+            set n [dict create m5 xm7 m6 xm8 cc1 xccn1 cc2 xccn2 cz xczn cs xcsn rg1 xrgn1 rg2 xrgn2 \
+                rest xrestn rz xrzn r1 xrsn1 r2 xrsn2 r3 xrsn3 r4 xrsn4]
+        }
+        set flip [expr {$side > 0}]
+
+        # output nmos at the rail: drains on the OUTP track, gate bar up to the xp line
+        lassign $output_n w l nf
+        set g [hwp_opamp_mos n $w $l $nf top]
+        set u5 [expr {$u_nmos + $hx5}]
+        set y5 [expr {0.6 + [dict get $g hy]}]
+        device_centred [dict get $n m5] nfet_01v8_lvt [expr {$side * $u5}] $y5 w $w l $l nf $nf botc 0
+        set ylo [expr {$y5 + [dict get $g lo]}]
+        set yhi [expr {$y5 + [dict get $g hi]}]
+        set y_out_low [expr {($ylo + $yhi) / 2.0}]
+        set k 0
+        foreach s [dict get $g strips] {
+            set u [expr {$u5 + $s}]
+            if {$k % 2 == 0} {
+                hwp_opamp_rect $side metal1 [expr {$u - 0.115}] 0.3 [expr {$u + 0.115}] $ylo
+            } else {
+                via1 [expr {$side * $u}] $y_out_low
+            }
+            incr k
+        }
+        hwp_opamp_rect $side metal2 [expr {$u5 + [lindex [dict get $g strips] 1] - 0.16}] [expr {$y_out_low - 0.15}] \
+            [expr {$u_outp + 0.2}] [expr {$y_out_low + 0.15}]
+        lassign [dict get $g pad] pad1 pad2
+        set fingers [dict get $g fingers]
+        set half [dict get $g half]
+        hwp_opamp_rect $side metal1 [expr {$u5 + [lindex $fingers 0] - $half}] [expr {$y5 + $pad1}] \
+            [expr {$u5 + [lindex $fingers end] + $half}] [expr {$y5 + $pad2}]
+        hwp_opamp_rect $side metal1 [expr {$u5 - 0.15}] [expr {$y5 + $pad1}] [expr {$u5 + 0.15}] $y_wing_xp
+        via1 [expr {$side * $u5}] $y_wing_xp
+        hwp_opamp_rect $side mcon [expr {$u_nmos + 0.3}] 0.515 [expr {$u_nmos + 2 * $hx5 - 0.3}] 0.685
+
+        # Rz, turned to run along the wing: xp at its inner end (low), zp at its outer end (high)
+        lassign $nulling w l nx
+        set yrz [expr {0.6 + $rz_cross}]
+        if {$side > 0} {
+            hwp_opamp_make xrzn res_generic_po w $w l $rz_segment nx $nx snake 1
+        }
+        hwp_opamp_move [dict get $n rz] 90 $flip [expr {$side * $urz}] $yrz
+        set rz_end [expr {$rz_half - 0.73}]
+        set rz_row [expr {($nx - 1) * ($w + 0.21) / 2.0}]
+        set u_rz_in [expr {$urz - $rz_end}]
+        set u_rz_out [expr {$urz + $rz_end}]
+        set y_rz_in [expr {$yrz - $rz_row}]
+        set y_zp [expr {$yrz + $rz_row}]
+        hwp_opamp_tap [expr {$side * $u_rz_in}] $y_rz_in
+        hwp_opamp_tap [expr {$side * $u_rz_out}] $y_zp
+        hwp_opamp_rect $side metal1 [expr {$u_rz_in - 0.15}] $y_rz_in [expr {$u_rz_in + 0.15}] $y_wing_xp
+        via1 [expr {$side * $u_rz_in}] $y_wing_xp
+        hwp_opamp_rect $side mcon [expr {$urz - $rz_half + 0.3}] 0.515 [expr {$urz + $rz_half - 0.3}] 0.685
+        # zp on metal2 out to the edge street, up to metal4 there
+        via1 [expr {$side * $u_rz_out}] $y_zp
+        hwp_opamp_rect $side metal2 [expr {$u_rz_out - 0.16}] [expr {$y_zp - 0.15}] $u_zp [expr {$y_zp + 0.15}]
+        hwp_opamp_drop [expr {$side * $u_zp}] $y_zp
+
+        # xp line from the pair's riser to the output gate, Rz and the coupling capacitors' bottom plates
+        hwp_opamp_rect $side metal2 [expr {abs($x_left) - 0.2}] [expr {$y_wing_xp - 0.15}] \
+            [expr {$u_rz_in + 0.16}] [expr {$y_wing_xp + 0.15}]
+        set u_plate [expr {$u_inner - 0.6}]
+        via2 [expr {$side * $u_plate}] $y_wing_xp
+        hwp_opamp_rect $side metal3 [expr {$u_plate - 0.3}] [expr {$y_wing_xp - 0.4}] [expr {$u_inner - 0.1}] \
+            [expr {$y_wing_xp + 0.4}]
+
+        # sense string: four snakes stacked over the xp line, all ends at the inner side
+        # OUTP enters the lowest, cms leaves the highest.
+        lassign $sense w l nx
+        set sense_segment [expr {$l / double($nx)}]
+        set ys {}
+        set us 0
+        foreach key {r1 r2 r3 r4} i {0 1 2 3} {
+            lassign [hwp_opamp_make [dict get $n $key] res_generic_po w $w l $sense_segment nx $nx snake 1] rs_cross rs_half
+            set rs_end [expr {$rs_half - 0.73}]
+            set us [expr {$u_link + $rs_end}]
+            set y [expr {$y_wing_xp + 0.6 + (2 * $i + 1) * $rs_cross}]
+            lappend ys $y
+            hwp_opamp_move [dict get $n $key] 270 $flip [expr {$side * $us}] $y
+        }
+        set rs_row [expr {($nx - 1) * ($w + 0.21) / 2.0}]
+        foreach y $ys {
+            hwp_opamp_tap [expr {$side * $u_link}] [expr {$y - $rs_row}]
+            hwp_opamp_tap [expr {$side * $u_link}] [expr {$y + $rs_row}]
+        }
+        foreach a [lrange $ys 0 2] b [lrange $ys 1 3] {
+            hwp_opamp_rect $side metal1 [expr {$u_link - 0.15}] [expr {$a + $rs_row}] [expr {$u_link + 0.15}] [expr {$b - $rs_row}]
+        }
+        set y [expr {[lindex $ys 0] - $rs_row}]
+        hwp_opamp_rect $side metal1 [expr {$u_link - 0.15}] $y_out_low [expr {$u_link + 0.15}] $y
+        via1 [expr {$side * $u_link}] $y_out_low
+        set y [expr {[lindex $ys 3] + $rs_row}]
+        hwp_opamp_rect $side metal1 [expr {$u_link - 0.15}] $y [expr {$u_link + 0.15}] $y_cms
+        via1 [expr {$side * $u_link}] $y_cms
+        # rings to the VSS strip at the edge
+        set u_ring [expr {$us + $rs_half}]
+        set y1 [expr {[lindex $ys 0] - $rs_cross + 0.3}]
+        set y2 [expr {[lindex $ys 3] + $rs_cross - 0.3}]
+        hwp_opamp_rect $side mcon [expr {$u_ring - 0.085}] [expr {$y1 + 0.1}] [expr {$u_ring + 0.085}] [expr {$y2 - 0.1}]
+        hwp_opamp_rect $side metal1 [expr {$u_ring - 0.15}] $y1 [expr {$u_vss + 0.2}] $y2
+
+        # coupling capacitors: top plates face the centre line, bottom plates joined between the units
+        set cc_flip [expr {$side < 0}]
+        set uc [expr {$u_inner + $coupling / 2.0}]
+        set y_cc2 [expr {1.16 + $coupling / 2.0}]
+        set y_cc1 [expr {$y_cc2 + $coupling + 0.84}]
+        foreach key {cc2 cc1} yc [list $y_cc2 $y_cc1] {
+            hwp_opamp_make [dict get $n $key] cap_mim_m3_1 w $coupling l $coupling ccov +8
+            hwp_opamp_move [dict get $n $key] 0 $cc_flip [expr {$side * $uc + ($cc_flip ? -0.73 : 0.73)}] $yc
+        }
+        hwp_opamp_rect $side metal3 [expr {$u_inner - 0.2}] [expr {$y_cc2 + $coupling / 2.0}] \
+            [expr {$u_inner + $coupling + 0.2}] [expr {$y_cc1 - $coupling / 2.0}]
+        # gp: top plates up to the gate line on metal4
+        set y_gp $yrg
+        set u_gp [expr {$u_inner + 1.0}]
+        hwp_opamp_rect $side metal4 [expr {$u_gp - 0.3}] [expr {$y_cc2 - $coupling / 2.0 + 0.2}] [expr {$u_gp + 0.3}] $y_gp
+        hwp_opamp_drop [expr {$side * $u_gp}] $y_gp
+
+        # Miller and bypass capacitors: top plates face the edge, bottom plates on OUTP's metal3
+        set cz_flip [expr {$side > 0}]
+        set ucz [expr {$u_outer + $miller / 2.0}]
+        set ycz [expr {1.2 + $miller / 2.0}]
+        hwp_opamp_make [dict get $n cz] cap_mim_m3_1 w $miller l $miller ccov +8
+        hwp_opamp_move [dict get $n cz] 0 $cz_flip [expr {$side * $ucz + ($cz_flip ? -0.73 : 0.73)}] $ycz
+        set ucs [expr {$u_outer + $bypass / 2.0}]
+        set ycs [expr {$y_cms + 0.9 + $bypass / 2.0}]
+        hwp_opamp_make [dict get $n cs] cap_mim_m3_1 w $bypass l $bypass ccov +8
+        hwp_opamp_move [dict get $n cs] 0 $cz_flip [expr {$side * $ucs + ($cz_flip ? -0.73 : 0.73)}] $ycs
+        # zp over to the Miller capacitor's top plate
+        set u_strip [expr {$u_outer + $miller - 0.2 - 0.04 * ($miller - 0.4)}]
+        hwp_opamp_rect $side metal4 $u_strip [expr {$y_zp - 0.3}] [expr {$u_zp + 0.3}] [expr {$y_zp + 0.3}]
+        # cms from the bypass capacitor's top plate down to the cms line
+        set u_strip [expr {$u_outer + $bypass - 0.2 - 0.04 * ($bypass - 0.4)}]
+        set y_tab [expr {$ycs - $bypass / 2.0 + 0.7}]
+        hwp_opamp_rect $side metal4 $u_strip [expr {$y_tab - 0.3}] [expr {$u_cms + 0.3}] [expr {$y_tab + 0.3}]
+        hwp_opamp_rect $side metal4 [expr {$u_cms - 0.3}] $y_cms [expr {$u_cms + 0.3}] [expr {$y_tab + 0.3}]
+        hwp_opamp_drop [expr {$side * $u_cms}] $y_cms
+
+        # top band: reset switch, output pmos, gate resistors
+        lassign $output_p w l nf
+        set g [hwp_opamp_mos p $w $l $nf bottom]
+        set y6 [expr {$ytop_ring - [dict get $g hy]}]
+        device_centred [dict get $n m6] pfet_01v8_lvt [expr {$side * $u6}] $y6 w $w l $l nf $nf topc 0
+        set ylo [expr {$y6 + [dict get $g lo]}]
+        set yhi [expr {$y6 + [dict get $g hi]}]
+        set y_out_high [expr {($ylo + $yhi) / 2.0}]
+        set k 0
+        foreach s [dict get $g strips] {
+            set u [expr {$u6 + $s}]
+            if {$k % 2 == 0} {
+                hwp_opamp_rect $side metal1 [expr {$u - 0.115}] $yhi [expr {$u + 0.115}] [expr {$height - 0.3}]
+            } else {
+                via1 [expr {$side * $u}] $y_out_high
+            }
+            incr k
+        }
+        hwp_opamp_rect $side metal2 [expr {$u6 + [lindex [dict get $g strips] 1] - 0.16}] [expr {$y_out_high - 0.15}] \
+            [expr {$u_outp + 0.2}] [expr {$y_out_high + 0.15}]
+        hwp_opamp_rect $side mcon [expr {$u6 - [dict get $g hx] + 0.5}] [expr {$ytop_ring - 0.085}] \
+            [expr {$u6 + [dict get $g hx] - 0.5}] [expr {$ytop_ring + 0.085}]
+        # gate bar out past the ring, up to the gp line
+        lassign [dict get $g pad] pad1 pad2
+        set u_stub [expr {$u_rg1 - $hx_rg - 0.3}]
+        hwp_opamp_rect $side metal1 [expr {$u6 + [lindex [dict get $g fingers] 0] - [dict get $g half]}] \
+            [expr {$y6 + $pad1}] [expr {$u_stub + 0.15}] [expr {$y6 + $pad2}]
+        hwp_opamp_rect $side metal1 [expr {$u_stub - 0.15}] [expr {$y6 + $pad1}] [expr {$u_stub + 0.15}] $y_gp
+        via1 [expr {$side * $u_stub}] $y_gp
+        # OUTP on metal3 between the columns, joined to both output tracks and the port line
+        hwp_opamp_rect $side metal3 [expr {$u_outp - 0.3}] [expr {$y_out_low - 0.3}] [expr {$u_outp + 0.3}] \
+            [expr {$y_out_high + 0.3}]
+        foreach y [list $y_out_low $y_outp $y_out_high] {
+            via2 [expr {$side * $u_outp}] $y
+        }
+        hwp_opamp_rect $side metal2 [expr {$u_outp - 0.2}] [expr {$y_outp - 0.15}] $width2 [expr {$y_outp + 0.15}]
+
+        # reset switch: IBIAS on the inner strip, gp on the outer, gate down to the RSTB line
+        lassign $reset_p w l
+        set urs [expr {$u_ibias + $l / 2.0 + 0.145}]
+        device_centred [dict get $n rest] pfet_01v8_lvt [expr {$side * $urs}] $yrg w $w l $l nf 1
+        set rs_strip [expr {$l / 2.0 + 0.145}]
+        via1 [expr {$side * $u_ibias}] $yrg
+        hwp_opamp_rect $side mcon [expr {$urs - 0.4}] [expr {$ytop_ring - 0.085}] [expr {$urs + 0.4}] [expr {$ytop_ring + 0.085}]
+        via1 [expr {$side * ($urs + $rs_strip)}] $yrg
+        hwp_opamp_rect $side metal1 [expr {$urs - 0.155}] $y_rstb [expr {$urs + 0.155}] [expr {$yrg - 0.415}]
+        via1 [expr {$side * $urs}] $y_rstb
+        # the unused top gate contact, grown to metal1's minimum area
+        hwp_opamp_rect $side metal1 [expr {$urs - 0.155}] [expr {$yrg + 0.415}] [expr {$urs + 0.155}] [expr {$yrg + 0.75}]
+        # IBIAS riser from the centre line to the wing line and up to the switch
+        hwp_opamp_rect $side metal2 [expr {$u_ibias - 0.15}] [expr {$y_ibias_centre - 0.15}] [expr {$u_ibias + 0.15}] $yrg
+        hwp_opamp_rect $side metal2 [expr {$u_ibias - 0.15}] [expr {$y_ibias - 0.15}] $width2 [expr {$y_ibias + 0.15}]
+
+        # gate resistors: gp, xrg1, gp1, xrg2, IBIAS; gates on a VSS bar out to the edge strip
+        lassign $gate_resistor w l
+        set rg_strip [expr {$l / 2.0 + 0.145}]
+        foreach key {rg1 rg2} u [list $u_rg1 $u_rg2] {
+            device_centred [dict get $n $key] pfet_01v8_lvt [expr {$side * $u}] $yrg w $w l $l nf 1
+            via1 [expr {$side * ($u - $rg_strip)}] $yrg
+            via1 [expr {$side * ($u + $rg_strip)}] $yrg
+            hwp_opamp_rect $side mcon [expr {$u - $hx_rg + 0.5}] [expr {$ytop_ring - 0.085}] [expr {$u + $hx_rg - 0.5}] \
+                [expr {$ytop_ring + 0.085}]
+        }
+        hwp_opamp_rect $side metal2 [expr {$urs + $rs_strip - 0.16}] [expr {$yrg - 0.13}] \
+            [expr {$u_rg1 - $rg_strip + 0.16}] [expr {$yrg + 0.13}]
+        hwp_opamp_rect $side metal2 [expr {$u_rg1 + $rg_strip - 0.16}] [expr {$yrg - 0.13}] \
+            [expr {$u_rg2 - $rg_strip + 0.16}] [expr {$yrg + 0.13}]
+        set u [expr {$u_rg2 + $rg_strip}]
+        hwp_opamp_rect $side metal2 [expr {$u - 0.15}] $y_ibias [expr {$u + 0.15}] $yrg
+        hwp_opamp_rect $side metal1 [expr {$u_rg1 - $l / 2.0 + 0.02}] [expr {$yrg - 0.9}] [expr {$u_vss + 0.2}] \
+            [expr {$yrg - 0.415}]
+        hwp_opamp_rect $side metal1 [expr {$u_vss - 0.2}] 0.3 [expr {$u_vss + 0.2}] [expr {$yrg - 0.415}]
+    }
+
+    # ports, in the schematic's order
+    pin VDD metal1 -$width2 [expr {$height - $rail}] [expr {-$width2 + 0.5}] $height
+    pin VSS metal1 -$width2 0 [expr {-$width2 + 0.5}] $rail
+    foreach {net x} [list INP [dict get $top_pins INP] INN [dict get $top_pins INN]] {
+        via2 $x [expr {$height - 0.35}]
+        pin $net metal2 [expr {$x - 0.2}] [expr {$height - 0.55}] [expr {$x + 0.2}] $height
+    }
+    pin OUTP metal2 -$width2 [expr {$y_outp - 0.15}] [expr {-$width2 + 0.5}] [expr {$y_outp + 0.15}]
+    pin OUTN metal2 [expr {$width2 - 0.5}] [expr {$y_outp - 0.15}] $width2 [expr {$y_outp + 0.15}]
+    foreach net {VCM_OUT} {
+        set x [dict get $top_pins $net]
+        via2 $x [expr {$height - 0.35}]
+        pin $net metal2 [expr {$x - 0.2}] [expr {$height - 0.55}] [expr {$x + 0.2}] $height
+    }
+    pin IBIAS metal2 -$width2 [expr {$y_ibias - 0.15}] [expr {-$width2 + 0.5}] [expr {$y_ibias + 0.15}]
+    via2 0 [expr {$height - 0.35}]
+    pin RST metal2 -0.2 [expr {$height - 0.55}] 0.2 $height
+    pin RSTB metal2 [expr {$width2 - 0.5}] [expr {$y_rstb - 0.15}] $width2 [expr {$y_rstb + 0.15}]
+    select clear
+}
+
+# outline of a drawn cell in its own coordinates, in um
+proc hwp_core_bbox {cell} {
+    load $cell
+    select top cell
+    set outline [lmap v [select bbox] {expr {0.005 * $v}}]
+    select clear
+    return $outline
+}
+
+# a point turned by Magic's clockwise (90 degrees), sideways and upsidedown, in that order
+proc hwp_core_turn {turns x y} {
+    foreach turn $turns {
+        switch $turn {
+            clockwise {lassign [list $y [expr {-$x}]] x y}
+            sideways {set x [expr {-$x}]}
+            upsidedown {set y [expr {-$y}]}
+        }
+    }
+    return [list $x $y]
+}
+
+# leaf instance, turned, with the lower left corner of its outline at (x, y)
+proc hwp_core_place {name cell turns x y} {
+    global hwp_core_placed
+    lassign [hwp_core_bbox $cell] x1 y1 x2 y2
+    load hwp_core
+    box values 0 0 0 0
+    getcell $cell
+    identify $name
+    foreach turn $turns {
+        switch $turn {
+            clockwise {clockwise 90}
+            sideways {sideways}
+            upsidedown {upsidedown}
+        }
+    }
+    set outline [select bbox]
+    box values [lindex $outline 0] [lindex $outline 1] [lindex $outline 0] [lindex $outline 1]
+    move to [um $x] [um $y]
+    select clear
+    # offset from the turned coordinates to the core's
+    lassign [hwp_core_turn $turns $x1 $y1] ax ay
+    lassign [hwp_core_turn $turns $x2 $y2] bx by
+    dict set hwp_core_placed $name [list $cell $turns [expr {$x - min($ax, $bx)}] [expr {$y - min($ay, $by)}]]
+}
+
+# port rectangle of a placed leaf in the core's coordinates: x1 y1 x2 y2
+proc hwp_core_pin {name port} {
+    global hwp_core_placed
+    lassign [dict get $hwp_core_placed $name] cell turns dx dy
+    load $cell
+    # a box that no label has, to see whether findlabel moved it
+    box values -7 -7 -7 -7
+    findlabel $port
+    if {[box values] eq {-7 -7 -7 -7}} {
+        error "$cell has no port $port"
+    }
+    lassign [lmap v [box values] {expr {0.005 * $v}}] x1 y1 x2 y2
+    load hwp_core
+    lassign [hwp_core_turn $turns $x1 $y1] ax ay
+    lassign [hwp_core_turn $turns $x2 $y2] bx by
+    return [list [expr {min($ax, $bx) + $dx}] [expr {min($ay, $by) + $dy}] \
+        [expr {max($ax, $bx) + $dx}] [expr {max($ay, $by) + $dy}]]
+}
+
+# midpoint on the 5 nm grid, so that a via centred on it keeps its full width
+proc hwp_core_mid {a b} {
+    return [expr {round(($a + $b) / 0.01) * 0.005}]
+}
+
+# port centre of a placed leaf
+proc hwp_core_at {name port} {
+    lassign [hwp_core_pin $name $port] x1 y1 x2 y2
+    return [list [hwp_core_mid $x1 $x2] [hwp_core_mid $y1 $y2]]
+}
+
+# wire of width w through the corner points x y x y ...
+proc hwp_core_wire {layer w points} {
+    set h [expr {$w / 2.0}]
+    foreach {x1 y1} [lrange $points 0 end-2] {x2 y2} [lrange $points 2 end] {
+        if {$x2 eq ""} break
+        rect $layer [expr {min($x1, $x2) - $h}] [expr {min($y1, $y2) - $h}] \
+            [expr {max($x1, $x2) + $h}] [expr {max($y1, $y2) + $h}]
+    }
+}
+
+# metal1 to metal3 at one point
+proc hwp_core_stack {x y} {
+    via1 $x $y
+    via2 $x $y
+}
+
+proc draw_hwp_core {} {
+    global hwp_core_placed
+    set hwp_core_placed {}
+    new_cell hwp_core
+    set w 0.3                     ;# metal1 and metal2 wires
+    set w3 0.4                    ;# metal3 wires
+    set h [expr {$w / 2.0}]       ;# a wire's end at the cell's edge
+
+    # floorplan, in um
+    # The op-amp sits upside down at the bottom, so that its inputs, RST and VCM_OUT pins lie on the bottom edge;
+    # the chopper stands over its centre and the integrating capacitors over both, on one centre line. The bridge,
+    # turned so that its ports face the channel between op-amp and capacitors, and the bias over it form the left
+    # column. A gap between the columns carries the bias lines and the virtual grounds' port stubs.
+    set strip 4.0                 ;# under the op-amp: the RST and VCM_OUT lines
+    lassign [hwp_core_bbox hwp_opamp] ox1 oy1 ox2 oy2
+    lassign [hwp_core_bbox hwp_chopper] cx1 cy1 cx2 cy2
+    lassign [hwp_core_bbox hwp_cint] ix1 iy1 ix2 iy2
+    lassign [hwp_core_bbox hwp_bridge] bx1 by1 bx2 by2
+    lassign [hwp_core_bbox hwp_bias] sx1 sy1 sx2 sy2
+    set x_gap [expr {$by2 - $by1}]                       ;# right edge of the turned bridge and of the bias
+    set pitch 1.2                                        ;# gap tracks
+    set gap [lmap k {0 1 2 3 4 5 6 7 8 9} {expr {$x_gap + 0.62 + $pitch * $k}}]
+    lassign $gap x_drive x_vss x_vgp_port x_shield1 x_vgn_port x_shield2 x_vdd x_vcm_out x_iopamp x_vcm_in
+    set x_cint [expr {$x_vcm_in + 2.1}]
+    set y_opamp_top [expr {$strip + $oy2 - $oy1}]
+    # VGN runs under the chopper, past the reach of Magic's coupling (8 um) from the op-amp's capacitor plates.
+    set y_vgn [expr {$y_opamp_top + 7.5}]
+    set y_chopper [expr {$y_vgn + 1.25 - $cy1}]          ;# chopper origin
+
+    # the centre line: Cint's VCM_IN pin, the op-amp's and the chopper's origin
+    load hwp_cint
+    box values 0 0 0 0
+    findlabel VCM_IN
+    set xm [expr {$x_cint - $ix1 + 0.005 * ([lindex [box values] 0] + [lindex [box values] 2]) / 2.0}]
+
+    # bridge turned with its ports on the right, INN level with VGN's line
+    load hwp_bridge
+    box values 0 0 0 0
+    findlabel INN
+    set inn [expr {0.005 * ([lindex [box values] 0] + [lindex [box values] 2]) / 2.0}]
+    set y_bridge [expr {$y_vgn - ($bx2 - $inn)}]
+    set y_bridge_top [expr {$y_bridge + $bx2 - $bx1}]
+
+    # leaves
+    hwp_core_place xopamp hwp_opamp upsidedown [expr {$xm + $ox1}] $strip
+    hwp_core_place xchopper hwp_chopper {} [expr {$xm + $cx1}] [expr {$y_chopper + $cy1}]
+    hwp_core_place xbridge hwp_bridge {clockwise sideways} 0 $y_bridge
+    set y_vgp [lindex [hwp_core_at xbridge INP] 1]
+    set y_cint [expr {$y_vgp + 3.33}]
+    hwp_core_place xcint hwp_cint {} $x_cint $y_cint
+    set y_bias [expr {$y_bridge_top + 5.935}]
+    hwp_core_place xbias hwp_bias {} [expr {$x_gap - ($sx2 - $sx1)}] $y_bias
+    load hwp_core
+
+    # channel levels
+    set y_out [expr {$y_chopper + 15.5}]                 ;# op-amp outputs over the chopper
+    set y_rst [expr {$y_out + 8.5}]                      ;# out of the outputs' coupling reach
+    set y_rstb [expr {$y_rst + 1.0}]
+    set y_vcm_in [expr {$y_cint - 2.0}]
+    set y_bottom_rst 1.5
+    set y_bottom_vcm 2.5
+
+    # op-amp edges and the east tracks, mirrored on the west
+    set x_left [expr {$xm + $ox1}]
+    set x_right [expr {$xm + $ox2}]
+    set x_outp [expr {$x_left - 1.5}]
+    set x_outn [expr {$x_right + 1.5}]
+    set x_rstb [expr {$x_right + 3.9}]
+    set x_rst [expr {$x_right + 5.1}]
+    set x_edge [expr {$x_right + 6.2}]
+
+    # supplies
+    # VSS: the op-amp's rail under the chopper, the chopper's rail and Cint's pin on it; the bridge and the bias
+    # reach it through the gap's VSS line and the op-amp's side strip.
+    lassign [hwp_core_pin xopamp VSS] - y1 - y2
+    lassign [hwp_core_pin xchopper VSS] - y3 - y4
+    rect metal1 [expr {$xm - 8.0}] [expr {$y1 + 0.2}] [expr {$xm + 8.0}] [expr {$y3 + 0.15}]
+    lassign [hwp_core_at xcint VSS] x y
+    hwp_core_wire metal1 $w [list $x [expr {$y + 0.1}] $x [expr {$y1 + 0.3}]]
+    lassign [hwp_core_pin xbias VSS] - y1 - y2
+    set y_bias_vss [hwp_core_mid $y1 $y2]
+    rect metal1 0 $y1 [expr {$x_vss + 0.15}] $y2
+    via1 $x_vss $y_bias_vss
+    set y_vss_link 6.6
+    hwp_core_wire metal2 $w [list $x_vss $y_bias_vss $x_vss $h]
+    via1 $x_vss $y_vss_link
+    hwp_core_wire metal1 $w [list $x_vss $y_vss_link [expr {$x_left + 0.3}] $y_vss_link]
+    lassign [hwp_core_at xbridge VSS] x y
+    hwp_core_wire metal1 $w [list [expr {$x - 0.2}] $y $x_vss $y]
+    via1 $x_vss $y
+    # VSS lines beside the virtual grounds' port stubs
+    foreach x [list $x_shield1 $x_shield2] {
+        via1 $x $y_vss_link
+        hwp_core_wire metal2 $w [list $x $h $x $y_vgp]
+    }
+    # VDD: the bias rail down the gap to the op-amp's rail, and on metal3 over to the chopper's rail, which
+    # Cint's pin joins
+    lassign [hwp_core_pin xbias VDD] - y1 - y2
+    set y_bias_vdd [hwp_core_mid $y1 $y2]
+    rect metal1 0 $y1 [expr {$x_vdd + 0.15}] $y2
+    via1 $x_vdd $y_bias_vdd
+    lassign [hwp_core_pin xopamp VDD] - y1 - y2
+    set y_opamp_vdd [hwp_core_mid $y1 $y2]
+    hwp_core_wire metal2 $w [list $x_vdd $y_bias_vdd $x_vdd $y_opamp_vdd]
+    via1 $x_vdd $y_opamp_vdd
+    hwp_core_wire metal1 $w [list $x_vdd $y_opamp_vdd [expr {$x_left + 0.3}] $y_opamp_vdd]
+    lassign [hwp_core_at xchopper VDD] - y_chopper_vdd
+    set x [expr {$xm - 7.5}]
+    via2 $x_vdd $y_chopper_vdd
+    hwp_core_wire metal3 $w3 [list $x_vdd $y_chopper_vdd $x $y_chopper_vdd]
+    hwp_core_stack $x $y_chopper_vdd
+    lassign [hwp_core_at xcint VDD] x y
+    hwp_core_wire metal1 $w [list $x [expr {$y + 0.1}] $x [expr {$y_chopper_vdd + 0.1}]]
+
+    # virtual grounds
+    # Each leaves the bridge on metal1 for its port stub in the gap and runs on metal3 to a fork mirrored about
+    # the centre line: a metal1 riser to Cint's pin and a metal2 stub to the chopper's. VGP comes in over the
+    # chopper, VGN under it, so that they do not cross in the channel.
+    foreach net {VGP VGN} port {INP INN} x_port [list $x_vgp_port $x_vgn_port] side {-1 1} {
+        lassign [hwp_core_at xbridge $port] x y
+        hwp_core_wire metal1 $w [list [expr {$x - 0.2}] $y $x_port $y]
+        hwp_core_stack $x_port $y
+        hwp_core_wire metal2 $w [list $x_port $y $x_port $h]
+        set x_fork [lindex [hwp_core_at xcint $port] 0]
+        lassign [hwp_core_pin xchopper $port] x1 y1 x2 y2
+        set y_stub [hwp_core_mid $y1 $y2]
+        set x_pin [expr {$side < 0 ? $x1 : $x2}]
+        hwp_core_wire metal3 $w3 [list $x_port $y $x_fork $y]
+        hwp_core_stack $x_fork $y
+        hwp_core_wire metal1 $w [list $x_fork [expr {min($y, $y_stub)}] $x_fork [expr {$y_cint + 0.3}]]
+        via1 $x_fork $y_stub
+        hwp_core_wire metal2 $w [list $x_fork $y_stub $x_pin $y_stub]
+        set port_x($net) $x_port
+    }
+
+    # integrating capacitors' plates: metal2 out of the chopper, metal1 risers to Cint's pins
+    foreach plate {C1I C1O C2I C2O} side {-1 -1 1 1} {
+        lassign [hwp_core_pin xchopper $plate] x1 y1 x2 y2
+        set y [hwp_core_mid $y1 $y2]
+        set x_pin [expr {$side < 0 ? $x1 : $x2}]
+        set x [lindex [hwp_core_at xcint $plate] 0]
+        hwp_core_wire metal2 $w [list $x_pin $y $x $y]
+        via1 $x $y
+        hwp_core_wire metal1 $w [list $x $y $x [expr {$y_cint + 0.3}]]
+    }
+
+    # op-amp outputs, mirrored: pin, metal1 up the op-amp's side, metal2 over the chopper to Cint's pin, a metal1
+    # link down to the chopper's pin, and a metal2 port stub to the bottom edge
+    foreach net {OUTP OUTN} x_line [list $x_outp $x_outn] side {-1 1} {
+        lassign [hwp_core_at xopamp $net] x y
+        hwp_core_wire metal2 $w [list $x $y $x_line $y]
+        hwp_core_wire metal2 $w [list $x_line $y $x_line $h]
+        via1 $x_line $y
+        hwp_core_wire metal1 $w [list $x_line $y $x_line $y_out]
+        via1 $x_line $y_out
+        set x_cint_pin [lindex [hwp_core_at xcint $net] 0]
+        hwp_core_wire metal2 $w [list $x_line $y_out $x_cint_pin $y_out]
+        via1 $x_cint_pin $y_out
+        hwp_core_wire metal1 $w [list $x_cint_pin $y_out $x_cint_pin [expr {$y_cint + 0.3}]]
+        lassign [hwp_core_pin xchopper $net] x1 y1 x2 y2
+        set y [hwp_core_mid $y1 $y2]
+        set x_pin [expr {$side < 0 ? $x1 : $x2}]
+        set x_link [expr {$xm + $side * 10.5}]
+        hwp_core_wire metal2 $w [list $x_pin $y $x_link $y]
+        via1 $x_link $y
+        hwp_core_wire metal1 $w [list $x_link $y $x_link $y_out]
+        via1 $x_link $y_out
+        set port_x($net) $x_line
+    }
+
+    # VSS lines beside the output lines, tied to the op-amp's side strips
+    set x [expr {$x_left - 2.7}]
+    via1 $x $y_vss_link
+    hwp_core_wire metal2 $w [list $x $y_vss_link $x 10.3]
+    via1 $x 10.3
+    hwp_core_wire metal1 $w [list $x 10.3 $x $y_out]
+    set x [expr {$x_right + 2.7}]
+    hwp_core_wire metal1 $w [list [expr {$x_right - 0.3}] $y_vss_link $x $y_vss_link $x $y_out]
+
+    # chopper drive
+    # Both gate lines run across the chopper, so both leave at its right side, away from VGP.
+    foreach net {CHOPP CHOPN} {
+        lassign [hwp_core_pin xchopper $net] - y1 - y2
+        set y [hwp_core_mid $y1 $y2]
+        set port_y($net) $y
+        hwp_core_wire metal2 $w [list [expr {$xm + $cx2 - 0.2}] $y [expr {$x_edge - $h}] $y]
+    }
+
+    # RST and RSTB from Cint's pins side by side to the right, down past the op-amp to its pins
+    lassign [hwp_core_at xcint RST] x y
+    hwp_core_wire metal1 $w [list $x [expr {$y + 0.1}] $x $y_rst]
+    via1 $x $y_rst
+    hwp_core_wire metal2 $w [list $x $y_rst $x_rst $y_rst]
+    via1 $x_rst $y_rst
+    hwp_core_wire metal1 $w [list $x_rst $y_rst $x_rst $y_bottom_rst]
+    lassign [hwp_core_at xopamp RST] x_opamp_rst -
+    lassign [hwp_core_at xopamp INP] x_opamp_inp -
+    # The line runs on past the op-amp's INP stub, so that both inputs cross RST once.
+    hwp_core_wire metal1 $w [list $x_rst $y_bottom_rst [expr {$x_opamp_inp - 1.5}] $y_bottom_rst]
+    via1 $x_opamp_rst $y_bottom_rst
+    lassign [hwp_core_at xcint RSTB] x y
+    hwp_core_wire metal1 $w [list $x [expr {$y + 0.1}] $x $y_rstb]
+    via1 $x $y_rstb
+    hwp_core_wire metal2 $w [list $x $y_rstb $x_rstb $y_rstb]
+    via1 $x_rstb $y_rstb
+    lassign [hwp_core_at xopamp RSTB] x y
+    set port_y(RSTB) $y
+    hwp_core_wire metal1 $w [list $x_rstb $y_rstb $x_rstb $y]
+    via1 $x_rstb $y
+    hwp_core_wire metal2 $w [list $x $y [expr {$x_edge - $h}] $y]
+
+    # op-amp input, RST and VCM_OUT pins down to the bottom edge
+    foreach net {INP INN RST VCM_OUT} {
+        lassign [hwp_core_pin xopamp $net] x1 y1 x2 y2
+        set x [hwp_core_mid $x1 $x2]
+        hwp_core_wire metal2 $w [list $x [expr {$y2 - 0.25}] $x $h]
+        set port_x($net) $x
+    }
+
+    # VCM_OUT: bias pin across the gap, down, and under the op-amp on metal3
+    lassign [hwp_core_at xbias VCM_OUT] x y
+    hwp_core_wire metal1 $w [list [expr {$x - 0.2}] $y $x_vcm_out $y]
+    via1 $x_vcm_out $y
+    hwp_core_wire metal2 $w [list $x_vcm_out $y $x_vcm_out $y_bottom_vcm]
+    via2 $x_vcm_out $y_bottom_vcm
+    set x $port_x(VCM_OUT)
+    lassign [hwp_core_pin xopamp VCM_OUT] - - - y2
+    hwp_core_wire metal3 $w3 [list $x_vcm_out $y_bottom_vcm $x $y_bottom_vcm $x [expr {$y2 - 0.3}]]
+
+    # VCM_IN: bias pin across the gap, down to the line under Cint, on to the right edge
+    lassign [hwp_core_at xbias VCM_IN] x y
+    hwp_core_wire metal1 $w [list [expr {$x - 0.2}] $y $x_vcm_in $y]
+    via1 $x_vcm_in $y
+    hwp_core_wire metal2 $w [list $x_vcm_in $y $x_vcm_in $y_vcm_in [expr {$x_edge - $h}] $y_vcm_in]
+    lassign [hwp_core_at xcint VCM_IN] x y
+    hwp_core_wire metal1 $w [list $x [expr {$y + 0.1}] $x $y_vcm_in]
+    via1 $x $y_vcm_in
+
+    # lines between the bridge and the bias: DRVP, a VSS shield, IOPAMP, IOTA2
+    set y_drvp [expr {$y_bridge_top + 1.235}]
+    set y_shield [expr {$y_drvp + 1.1}]
+    set y_iopamp [expr {$y_shield + 1.1}]
+    set y_iota2 [expr {$y_iopamp + 1.1}]
+    lassign [hwp_core_at xbias IOPAMP] x_pin -
+    hwp_core_wire metal1 $w [list [expr {$x_pin - 3.0}] $y_shield $x_vss $y_shield]
+    via1 $x_vss $y_shield
+    hwp_core_wire metal2 $w [list $x_pin $y_bias $x_pin $y_iopamp]
+    via1 $x_pin $y_iopamp
+    hwp_core_wire metal1 $w [list $x_pin $y_iopamp $x_iopamp $y_iopamp]
+    via1 $x_iopamp $y_iopamp
+    lassign [hwp_core_at xopamp IBIAS] x y
+    hwp_core_wire metal2 $w [list $x_iopamp $y_iopamp $x_iopamp $y]
+    via1 $x_iopamp $y
+    set x_tab [expr {$x_left - 0.3}]
+    hwp_core_wire metal1 $w [list $x_iopamp $y $x_tab $y]
+    via1 $x_tab $y
+    hwp_core_wire metal2 $w [list $x_tab $y [expr {$x_left + 0.2}] $y]
+    lassign [hwp_core_at xbias IOTA2] x -
+    hwp_core_wire metal2 $w [list $x $y_bias $x $y_iota2]
+    via1 $x $y_iota2
+    hwp_core_wire metal1 $w [list $x $y_iota2 $h $y_iota2]
+
+    # bridge drive: DRVP over the bridge, DRVN under it, both to the left edge
+    lassign [hwp_core_at xbridge DRVP] x y
+    hwp_core_wire metal1 $w [list [expr {$x - 0.2}] $y $x_drive $y]
+    via1 $x_drive $y
+    hwp_core_wire metal2 $w [list $x_drive $y $x_drive $y_drvp]
+    via1 $x_drive $y_drvp
+    hwp_core_wire metal1 $w [list $x_drive $y_drvp $h $y_drvp]
+    set y_drvn [expr {$y_bridge - 2.2}]
+    lassign [hwp_core_at xbridge DRVN] x y
+    hwp_core_wire metal1 $w [list [expr {$x - 0.2}] $y $x_drive $y]
+    via1 $x_drive $y
+    hwp_core_wire metal2 $w [list $x_drive $y $x_drive $y_drvn]
+    via1 $x_drive $y_drvn
+    hwp_core_wire metal1 $w [list $x_drive $y_drvn $h $y_drvn]
+
+    # ports, in the schematic's order
+    lassign [hwp_core_pin xbias VDD] - y1 - y2
+    pin VDD metal1 0 $y1 0.5 $y2
+    lassign [hwp_core_pin xbias VSS] - y1 - y2
+    pin VSS metal1 0 $y1 0.5 $y2
+    pin DRVP metal1 0 [expr {$y_drvp - 0.15}] 0.5 [expr {$y_drvp + 0.15}]
+    pin DRVN metal1 0 [expr {$y_drvn - 0.15}] 0.5 [expr {$y_drvn + 0.15}]
+    foreach net {CHOPP CHOPN} {
+        pin $net metal2 [expr {$x_edge - 0.5}] [expr {$port_y($net) - 0.15}] $x_edge [expr {$port_y($net) + 0.15}]
+    }
+    pin RST metal2 [expr {$port_x(RST) - 0.15}] 0 [expr {$port_x(RST) + 0.15}] 0.5
+    pin RSTB metal2 [expr {$x_edge - 0.5}] [expr {$port_y(RSTB) - 0.15}] $x_edge [expr {$port_y(RSTB) + 0.15}]
+    foreach net {VGP VGN INP INN OUTP OUTN} {
+        pin $net metal2 [expr {$port_x($net) - 0.15}] 0 [expr {$port_x($net) + 0.15}] 0.5
+    }
+    pin VCM_IN metal2 [expr {$x_edge - 0.5}] [expr {$y_vcm_in - 0.15}] $x_edge [expr {$y_vcm_in + 0.15}]
+    pin VCM_OUT metal2 [expr {$port_x(VCM_OUT) - 0.15}] 0 [expr {$port_x(VCM_OUT) + 0.15}] 0.5
+    pin IOTA2 metal1 0 [expr {$y_iota2 - 0.15}] 0.5 [expr {$y_iota2 + 0.15}]
+    select clear
+}
 
 # Magic's full rules, as in the sign-off; a cell with an error writes no GDS
 proc write_cell {cell} {
@@ -965,13 +2095,12 @@ proc write_cell {cell} {
     return $errors
 }
 
-# each cell into the current folder as CELL.gds
-# hwp_opamp and then hwp_core join the list once drawn. A Tcl error would leave Magic at its prompt and exit 0,
-# so every failure ends in exit 1.
+# each cell into the current folder as CELL.gds, the core last, from the leaves just drawn
+# A Tcl error would leave Magic at its prompt and exit 0, so every failure ends in exit 1.
 drc euclidean on
 drc style drc(full)
 set failed {}
-foreach cell {hwp_bridge hwp_cint hwp_bias hwp_chopper} {
+foreach cell {hwp_bridge hwp_cint hwp_bias hwp_chopper hwp_opamp hwp_core} {
     if {[catch {draw_$cell; write_cell $cell} result options]} {
         puts stderr "$cell: [dict get $options -errorinfo]"
         set result 1

@@ -5,10 +5,12 @@ venable enable_source 0 {vdd}
 xenable enable_source 0 0 vdd_bench vdd_bench enable sky130_fd_sc_hd__buf_1
 vmode mode_source 0 {vdd}
 xmode mode_source 0 0 vdd_bench vdd_bench mode sky130_fd_sc_hd__buf_1
-xlogic clk reset_n enable mode bs drv chop phi1 phi2 latch rst bsr vdd vss hwp_control_cells
+* the logic's supply branch, measured apart
+vlogic vdd vdd_logic 0
+xlogic clk reset_n enable mode bs drv chop phi1 phi2 latch rst bsr vdd_logic vss hwp_control_cells
 xtop vdd vss clk drv chop phi1 phi2 latch rst bs hwp_top
 
-.save v(rst) v(drv) v(xtop.chopp) v(latch) v(vdd) i(vsupply)
+.save v(rst) v(drv) v(xtop.chopp) v(latch) v(vdd) i(vsupply) i(vlogic)
 .control
 set num_threads=1
 tran 1n 48u 0 2n

@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry records what failed on the way to the first circuit, its cause and its fix. Every figure here comes from a simulation of the schematic: the whole-circuit figures from `signoff sim` runs of the modulator and supply benches before the fix, the block figures from scratch decks of the block at the corner named. None comes from the model or an extracted layout.
+Each entry records what failed on the way to the first circuit and then to the drawn core, its cause and its fix. Every figure here comes from a simulation of the schematic unless the entry says extracted: the whole-circuit figures from `signoff sim` runs of the modulator and supply benches before the fix, the block figures from scratch decks of the block, or scratch runs of the named bench with the sign-off environment set by hand, at the corner named. None comes from the model.
 
 ## Integrator outputs reset onto VCM_OUT
 
@@ -49,3 +49,29 @@ The supply bench with the synthesised control as kit cells did not finish within
 ## Control buffers shorted by case folding
 
 The first supply run with the control as kit cells never released RST: the net read 1.28 V, and LATCH never rose. In hwp_top the buffered copies of the control inputs were named rst, phi1, phi2 and latch, and ngspice folds case, so each kit buffer had its input tied to its output. d_cosim's ideal bridges had overpowered the buffers in every earlier run. The buffered nets are now named reset, phase1, phase2 and strobe, and the same fault was removed from the psr bench's copy of hwp_core.
+
+## Core remembered its power-up
+
+Two copies of the core that left the psr deck's operating point in different states stayed apart after RST at ss_cold and ff_hot (the first circuit's review measured 0.059 degrees between identical copies on clean rails at ff_hot). During RST the bridge current flows through the virtual-ground ties, and the few millivolts across them rail the op-amp, whose AC-coupled output pmos gates then take microseconds to recover. A scratch run of the int1_transient bench's reset part on the schematic leaves at ss_cold, with two cores kicked to opposite rails before RST, left them 40 mV apart when RST fell and 11.7 fC apart in their mean charge per cycle. RST now also shorts the first-stage outputs together and holds the output pmos gates at their DC level (xclamp, xrestp, xrestn in hwp_opamp), so the op-amp sits at its quiescent point whatever came before; the same run reads 0.014 fC.
+
+## Slow doublet in the first integrator's settling
+
+After a 120 degree reference edge the virtual grounds took about 27 ns a time constant to settle, twice the loop's own, and v1 was 0.68 mV (tt) and 1.50 mV (ss_cold) from its settled value when int1 was sampled a step later. The Miller resistor of 14 kOhm put its zero near 7 MHz, far below the output pole, which left a pole-zero doublet in the closed loop and also inflated the measured GBW. With 9.6 kOhm the same scratch settling runs read 0.014 and 0.19 mV; the drawn op-amp keeps 11 kOhm, the value that gives GBW margin at ss_cold after extraction with 60 degrees of phase margin at ff_hot.
+
+The tail that the first circuit's review saw after the edge is not the op-amp. The exchange throws the virtual grounds by about v1, the bridge takes charge through R_p meanwhile and returns it over its slow pole (about 1 us), so v1 keeps moving by 2 to 4 mV after the op-amp has settled. With the bridge replaced by its capacitance, a scratch run at tt settled v1 within 1.4 mV at the sample and stayed there. That charge is the bridge's and not an integrator error; the int1_transient bench prints it (settling_bridge_owes_mv) for the model.
+
+## First-stage common mode 68 mV high at ss_cold
+
+int1_swing's servo found the op-amp's output common mode 68 mV above VCM_OUT at ss_cold, with the outputs together or apart. The first-stage loads (w=8) carried 5.06 times their bias diode (w=2) instead of 4, from the narrow-width threshold shift, so the common-mode loop had to take half the tail and its error pair sat at 88/12. Every tail and load current is now a count of one nmos unit (w=2 l=4) or one pmos unit (w=1 l=1), and the servo's shift of the reference reads -14 mV at ss_cold.
+
+## Second integrator read as leaking
+
+The modulator bench's open-loop fit read int2 losing 10.5 % of its charge a cycle at ss_cold and 6.1 % at ff_hot. A block bench of int2 (benches/int2_transfer.sp) found 0.05 to 0.09 % a cycle at every corner, which the OTA's gain explains, and nothing leaking through the low-threshold switches. The open-loop run's fixed 60, 120, 120, 60 pattern did not match the bridge's balance away from tt, so both integrators ramped out of their range and the fit read int2's clipping as loss. The open-loop run now takes a sequence at the bridge's balance, from the bridge run in the same bench. Separately, OTA2's 2 uA tail slewed for 36 ns at ss_cold and left v2 4.3 % short when LATCH rose; a 4 uA tail with 3 uA sinks leaves 0.6 %.
+
+## Latches left metastable in AC operating points
+
+At ff_hot the ota2_cmloop operating point left the comparator's NOR latch and the BS buffer at their metastable point (121.7 uA of bench supply against 25.8 uA). A .nodeset was lost when ngspice fell back to gmin stepping. A 1 GH inductor now ties BS to VSS at DC only; it carries under 1 nA and is open in the AC sweep.
+
+## Supply-rejection deck too slow once the leaves were drawn
+
+With the leaves extracted the two-copy psr deck took 35 processor minutes a corner at tt, which would have made the psr rows alone larger than the CI budget. The drive's four flip-flops and their clock were two thirds of the cost: a scratch run without hwp_drive took a quarter of the time. hwp_drive now retimes with two flip-flops with both outputs (the two sides of a pair leave one slave latch), the deck runs at reltol 3e-4 with trtol 20, which moved the shift by 0.0002 degrees against reltol 1e-4, and it holds one copy, simulated clean and rippled in separate runs, with a third run at the corners that takes the rippled run's time steps on clean rails as the null.

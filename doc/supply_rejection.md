@@ -1,0 +1,39 @@
+# Supply rejection
+
+The psr bench (benches/psr.py) holds two copies of hwp_drive and hwp_core in one deck, one on rippled rails and one on clean rails, driven by one CLK and one reference sequence whose density is the bridge's balance at that corner (from a short bridge run in the same bench). The deck is simulated clean and rippled. The shift is the change, from the clean run to the rippled run, of the difference between the two copies' mean first-integrator step per cycle, in degrees of bridge phase. The null is the clean copy's mean step in the rippled run against the same copy in the clean run, and the bench fails when it exceeds 0.002 degrees. The ripple is 100 mV peak to peak on VDD and 50 mV on ground, square at 20 MHz with 1 ns edges, delayed by 0, 8.33, 16.67, 25, 33.33 or 41.67 ns against the CLK, with ground in phase or in antiphase. CI runs, at each corner and in each mismatch sample, the timing that the last `make psr-sweep` found worst there (benches/psr/worst.csv); the sweep's results are in doc/psr_sweep.md.
+
+The specification's limit is 0.02 degrees, and it is not met: psr and psr_mismatch stay in signoff/pending with the figures below.
+
+## Where the shift comes from
+
+The split below was made with scratch runs of benches/psr.py at tt, delay 8.33 ns, ground in antiphase, in which only the named part of the rippled copy sat on the rippled rails (HWP_PSR_RIPPLED) or, for the op-amp's groups, one group of the rippled op-amp's devices was moved back to the clean rails. They used the schematic leaves of commit 6334481 with the op-amp as it stood after the reset clamps were added (Miller resistor 14 kOhm, tail of one 53 um and one 34 um device). Each null was under 0.001 degrees.
+
+| Rippled in the rippled copy | Shift (deg) |
+|---|---|
+| everything | 0.148 |
+| op-amp alone | 0.156 |
+| op-amp, with its output pmos and their gate resistors on clean rails | 0.059 |
+| op-amp, with its nmos devices on clean rails | 0.064 |
+| op-amp, with its bias reference (xmref, xmnb) and tail (xmtf, xmtc) on clean rails | 0.011 |
+| op-amp, with its tail alone on clean rails | -4.31 |
+| op-amp, with its bias reference alone on clean rails | -1.33 |
+| op-amp, with its common-mode diodes alone on clean rails | -1.37 |
+
+Moving the bias reference and the tail together to quiet rails brings the op-amp's share under the limit, while moving either alone makes it far worse. Every case that leaves one of them with its gate and source on different rails shifts the phase by a degree or more, of one sign whichever way the ripple enters, so the mechanism is a rectification of the tail's ripple current rather than a linear path. The first circuit's review found a 0.135 degree share for the op-amp and -0.022 for the switches, which is the same picture.
+
+## Attempts
+
+Each attempt changed the op-amp only and was measured as the op-amp-alone split above (same corner, timing and scratch set-up).
+
+| Attempt | Change | Shift (deg) |
+|---|---|---|
+| none | op-amp after the reset clamps | 0.156 |
+| 1 | gates of the fixed tail and of the nmos bias feed through 4 MOhm of triode pmos and 1 pF to VDD, so they follow VDD above 40 kHz; with and without 0.45 pF from the cmfb's control node to VDD | 0.164, 0.164 |
+| 1b | as 1, with the cmfb's share of the tail halved | 0.178 (null 0.0126, not resolved) |
+| 2 | tail built from 1 um pmos units at high overdrive, with its own unit diode, so that its drain junctions couple about a sixth of the ripple charge | 0.158 |
+| 3 | tail, its diode and the cmfb diodes on a local supply filtered by an ideal 2 kOhm and 40 pF from VDD (corner 2 MHz) | 0.152 |
+| rejected | 200 fF from each first-stage output to VDD, to hold the second stage's gates at half the ripple | 0.227 |
+
+None of the three changes the shift by more than a few percent, although each removes the path it aimed at. The only configuration that met the limit, the bias reference and tail on clean rails together, is not buildable as it stands: the bias reference also sets the output pmos gates' DC, so a filtered supply for it must also carry the output stage and costs either 50 pF of filter capacitance or the output swing that int1_swing holds. The op-amp kept the unit tail of attempt 2 for its exact current ratios, which also cured the first stage's common-mode error.
+
+The figure of the drawn core, with the reset clamps, the unit tail and the 9.6 kOhm Miller resistor, is in doc/psr_sweep.md and in the sign-off run named in the README.
