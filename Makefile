@@ -7,7 +7,7 @@ PYTHON ?= python3
 # Yosys's abc hangs where TMPDIR is long.
 export TMPDIR = /tmp
 
-.PHONY: all layout test signoff clean psr-sweep crossed-corners
+.PHONY: all layout test signoff clean psr-sweep crossed-corners int2-transfer
 
 all: build/cosim/hwp_control build/synth/hwp_control.spice build/core/hwp_core.spice layout
 
@@ -62,6 +62,11 @@ psr-sweep: all
 	  --out build/psr-sweep -j 2 | tee build/psr-sweep.log
 	$(PYTHON) benches/psr/record_sweep.py build/psr-sweep "make psr-sweep at commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with uncommitted changes')"
 
+# the second integrator's block bench at the locked corners, outside CI
+int2-transfer: all
+	signoff sim benches/crossed/hacwienphase_crossed.toml int2_transfer --corner tt,ss_cold,ff_hot --samples 0 \
+	  --out build/int2-transfer | tee build/int2-transfer.log
+
 # each block's shortest bench and the modulator at four crossed corners, outside CI, into build/crossed/table.md
 # MODULATOR_CORNERS=a,b narrows the modulator, which takes about 20 processor minutes a corner.
 crossed-corners: all
@@ -71,11 +76,11 @@ crossed-corners: all
 	  "make crossed-corners$${MODULATOR_CORNERS:+ MODULATOR_CORNERS=$$MODULATOR_CORNERS}" > build/crossed/name.txt
 	status=0; corners=ss_hot,ff_cold,ss_cold_passives_low,ff_hot_passives_high; \
 	signoff sim benches/crossed/hacwienphase_crossed.toml opamp_loop opamp_cmloop int1_zin int1_swing ota2_loop \
-	  ota2_cmloop bias_start --corner $$corners --out build/crossed/blocks -j 2 > build/crossed/blocks.log 2>&1 \
+	  ota2_cmloop bias_start int2_transfer --corner $$corners --out build/crossed/blocks -j 4 > build/crossed/blocks.log 2>&1 \
 	  || status=1; \
 	cat build/crossed/blocks.log; \
 	signoff sim benches/crossed/hacwienphase_crossed.toml modulator --corner $${MODULATOR_CORNERS:-$$corners} \
-	  --out build/crossed/modulator -j 1 > build/crossed/modulator.log 2>&1 || status=1; \
+	  --out build/crossed/modulator -j 4 > build/crossed/modulator.log 2>&1 || status=1; \
 	cat build/crossed/modulator.log; \
 	$(PYTHON) benches/crossed/table.py benches/crossed/hacwienphase_crossed.toml build/crossed/name.txt \
 	  build/crossed/blocks.log build/crossed/modulator.log > build/crossed/table.md || status=1; \

@@ -13,11 +13,9 @@ from model import bridge, modulator, rawfile  # noqa: E402
 
 STEP = spicerun.STEP
 EDGE = 0.2e-9
-# RST falls here, in CLK periods: the falling edge in step 11 of the first cycle. The control holds RST for three
-# cycles, but the clean and rippled runs start alike, so the bridge's start-up cancels in their difference.
-RESET_EDGE = 12.5
+RESET_EDGE = 36.5  # RST falls here, in CLK periods: the falling edge in step 11 of the third cycle, as the control does
 WINDOWS = 20
-RIPPLE_START = 1.5e-6
+RIPPLE_START = 5e-6
 DELAYS = (0.0, 8.333e-9, 16.667e-9, 25e-9, 33.333e-9, 41.667e-9)
 GROUND_PHASES = (1, -1)
 NULL_LIMIT = 0.002
@@ -81,7 +79,7 @@ def body(folder, name, used, ripple, dummy=False):
 
     def reference(index):
         cycle, step = spicerun.cycle_step(index)
-        start = 4 if 1 <= cycle < 1 + len(used) and used[cycle - 1] else 2
+        start = 4 if 3 <= cycle < 3 + len(used) and used[cycle - 3] else 2
         return index >= 1 and start <= step <= start + 5
 
     delay, phase = ripple if ripple else (0.0, 1)

@@ -1,5 +1,6 @@
 .param tstep=166.6667n
-.options klu
+* trtol 20 loosens the truncation-error step control, for processor time
+.options klu trtol=20
 
 * supply
 vsupply vdd_source 0 {vdd}
