@@ -15,20 +15,20 @@ STEP = spicerun.STEP
 EDGE = 0.2e-9
 RESET_EDGE = 36.5  # RST falls here, in CLK periods: the falling edge in step 11 of the third cycle, as the control does
 WINDOWS = 20
+DRIVE_WINDOWS = (0, 0, 1, 1)  # windows of the drive run with the 120 degree reference
 RIPPLE_START = 5e-6
 DELAYS = (0.0, 8.333e-9, 16.667e-9, 25e-9, 33.333e-9, 41.667e-9)
 GROUND_PHASES = (1, -1)
 NULL_LIMIT = 0.002
 WORST = spicerun.ROOT / "benches/psr/worst.csv"
-BLOCKS = {"opamp": ["xopamp"], "switches": ["xchopper", "xcint", "xbridge", "reset"], "drive": ["xdrive"],
-          "bias": ["xbias"]}
+BLOCKS = {"opamp": ["xopamp"], "switches": ["xchopper", "xcint", "xbridge", "reset"], "bias": ["xbias"]}
 
 
 def split_core(rippled):
     """hwp_core's instances written out, each on the rippled or the quiet rails as the split asks."""
     text = (spicerun.ROOT / "cells/hwp_core.spice").read_text()
     header = re.search(r"(?im)^\.subckt\s+hwp_core\s+(.*)$", text)[1].split()
-    ports = {"DRVP": "drvp", "DRVN": "drvn", "CHOPP": "chopp", "CHOPN": "chopn", "RST": "reset", "RSTB": "reset_b",
+    ports = {"DRVP": "DRVP", "DRVN": "DRVN", "CHOPP": "CHOPP", "CHOPN": "CHOPN", "RST": "reset", "RSTB": "reset_b",
              "VGP": "vgp", "VGN": "vgn", "INP": "vgp", "INN": "vgn", "OUTP": "V1P", "OUTN": "V1N"}
     lines = []
     for line in re.findall(r"(?im)^[xc]\S*\s.*$", text):
@@ -50,13 +50,14 @@ def split_core(rippled):
 
 
 def copy_subcircuit(folder, rippled):
-    """The copy of the IP that each rail pair feeds: hwp_drive, hwp_core, the reset buffers and int2's load."""
+    """hwp_core with its reset buffers and int2's load, on its rails.
+
+    Blocks that the split leaves out of the ripple sit on the quiet rails VDDQ and VSSQ.
+    """
     reset_rails = ("VDD", "VSS") if "reset" in rippled else ("VDDQ", "VSSQ")
-    drive_rails = ("VDD", "VSS") if "xdrive" in rippled else ("VDDQ", "VSSQ")
-    lines = [".subckt psr_copy VDD VSS VDDQ VSSQ CLK DRV CHOP RST V1P V1N",
+    lines = [".subckt psr_copy VDD VSS VDDQ VSSQ DRVP DRVN CHOPP CHOPN RST V1P V1N",
              f"xbuffer_rst RST {reset_rails[1]} {reset_rails[1]} {reset_rails[0]} {reset_rails[0]} reset sky130_fd_sc_hd__buf_2",
-             f"xinvert_rst reset {reset_rails[1]} {reset_rails[1]} {reset_rails[0]} {reset_rails[0]} reset_b sky130_fd_sc_hd__inv_2",
-             f"xdrive {drive_rails[0]} {drive_rails[1]} CLK DRV CHOP drvp drvn chopp chopn hwp_drive"]
+             f"xinvert_rst reset {reset_rails[1]} {reset_rails[1]} {reset_rails[0]} {reset_rails[0]} reset_b sky130_fd_sc_hd__inv_2"]
     lines += split_core(rippled)
     # OTA2's mirror input and int2's sampling and feed-forward capacitors
     lines += ["xload_ota2 iota2 iota2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58",
@@ -66,11 +67,10 @@ def copy_subcircuit(folder, rippled):
     return path
 
 
-def body(folder, name, used, ripple, dummy=False):
-    """A deck of one copy on one CLK and one reference sequence; ripple is None or (delay, ground phase).
+def waves(used, retimed):
+    """Drive and reference PWL for three reset cycles and the windows of used (1 = 120 degrees).
 
-    With dummy, the ripple drives only a resistor and capacitor beside the copy, which sits on clean rails: the run
-    takes the rippled run's time steps, and its difference from the clean run is the deck's null.
+    retimed puts each change at the falling CLK edge half a step later, as hwp_drive's flip-flops do.
     """
     count = int(RESET_EDGE) + 12 * len(used) + 6
 
@@ -82,29 +82,74 @@ def body(folder, name, used, ripple, dummy=False):
         start = 4 if 3 <= cycle < 3 + len(used) and used[cycle - 3] else 2
         return index >= 1 and start <= step <= start + 5
 
+    late = 0.5 * STEP if retimed else 0.0
+    return [spicerun.logic_wave(high, count, late) for high in (drive, reference)]
+
+
+def rails(ripple, dummy=False):
+    """Supply lines of a run: the copy's rails, clean, rippled by (delay, ground phase), or clean beside a dummy load."""
     delay, phase = ripple if ripple else (0.0, 1)
     level = 0 if ripple is None or dummy else 1
     start = RIPPLE_START + delay
+    lines = ["vsupply_clean source_clean 0 {vdd}", "rsupply_clean source_clean vdd_clean 0.5",
+             "vground_clean vss_clean 0 0",
+             # 100 mV peak to peak on VDD and 50 mV on ground, square at 20 MHz with 1 ns edges
+             "vsupply source 0 {vdd}", "rsupply source ripple_node 0.5",
+             f"vripple vdd_copy ripple_node pulse({-0.05 * level} {0.05 * level} {start:.10e} 1n 1n 24n 50n)",
+             f"vground vss_copy 0 pulse({-0.025 * level * phase} {0.025 * level * phase} {start:.10e} 1n 1n 24n 50n)"]
+    if dummy:
+        lines += [f"vdummy dummy_source 0 pulse(-0.05 0.05 {start:.10e} 1n 1n 24n 50n)",
+                  "rdummy dummy_source dummy 1k", "cdummy dummy 0 1p"]
+    return lines
+
+
+def core_body(folder, name, used, ripple, dummy=False):
+    """hwp_core on the copy's rails, its bridge and chopper driven by kit inverters on the clean rails.
+
+    With dummy, the ripple drives only a resistor and capacitor beside the core, which sits on clean rails: the run
+    takes the rippled run's time steps, and its difference from the clean run is the deck's null.
+    """
+    drive, reference = waves(used, retimed=True)
+    lines = [".param tstep=166.6667n", ".options reltol=3e-4 trtol=20 klu",
+             f"vdrive drv 0 pwl({drive})", f"vreference chop 0 pwl({reference})",
+             f"vreset rst 0 pwl(0 {{vdd}} {RESET_EDGE * STEP:.10e} {{vdd}} {RESET_EDGE * STEP + EDGE:.10e} 0)",
+             # the drive block's output stages, as kit inverters
+             "xdrvb drv vss_clean vss_clean vdd_clean vdd_clean drvb sky130_fd_sc_hd__inv_2",
+             "xdrvp drvb vss_clean vss_clean vdd_clean vdd_clean drvp sky130_fd_sc_hd__inv_16",
+             "xdrvn drv vss_clean vss_clean vdd_clean vdd_clean drvn sky130_fd_sc_hd__inv_16",
+             "xchopb chop vss_clean vss_clean vdd_clean vdd_clean chopb sky130_fd_sc_hd__inv_2",
+             "xchopp chopb vss_clean vss_clean vdd_clean vdd_clean chopp sky130_fd_sc_hd__inv_8",
+             "xchopn chop vss_clean vss_clean vdd_clean vdd_clean chopn sky130_fd_sc_hd__inv_8",
+             "xcopy vdd_copy vss_copy vdd_clean vss_clean drvp drvn chopp chopn rst v1p v1n psr_copy"]
+    lines += rails(ripple, dummy)
+    end = (RESET_EDGE + 12 * len(used) + 3) * STEP
+    lines += [".save v(v1p) v(v1n)", ".control", "set num_threads=1", f"tran 1n {end:.10e} 0 5n",
+              f"write {name}.raw", "rusage time", ".endc"]
+    path = Path(folder) / f"{name}_body.cir"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def drive_body(folder, name, ripple):
+    """hwp_drive on the copy's rails into the bridge, whose virtual grounds are held at VCM_IN by ammeters."""
+    drive, reference = waves(DRIVE_WINDOWS, retimed=False)
     lines = [".param tstep=166.6667n", ".options reltol=3e-4 trtol=20 klu",
              "vclock clock_source 0 pulse(0 {vdd} 0 0.2n 0.2n {0.5*tstep-0.2n} {tstep})",
              "xclock clock_source 0 0 vdd_bench vdd_bench clk sky130_fd_sc_hd__clkbuf_4",
              "vbench vdd_bench 0 {vdd}",
-             f"vdrive drv 0 pwl({spicerun.logic_wave(drive, count)})",
-             f"vreference chop 0 pwl({spicerun.logic_wave(reference, count)})",
-             f"vreset rst 0 pwl(0 {{vdd}} {RESET_EDGE * STEP:.10e} {{vdd}} {RESET_EDGE * STEP + EDGE:.10e} 0)",
-             # 100 mV peak to peak on VDD and 50 mV on ground, square at 20 MHz with 1 ns edges
-             "vsupply_clean source_clean 0 {vdd}", "rsupply_clean source_clean vdd_clean 0.5", "vground_clean vss_clean 0 0",
-             "vsupply source 0 {vdd}", "rsupply source ripple_node 0.5",
-             f"vripple vdd_copy ripple_node pulse({-0.05 * level} {0.05 * level} {start:.10e} 1n 1n 24n 50n)",
-             f"vground vss_copy 0 pulse({-0.025 * level * phase} {0.025 * level * phase} {start:.10e} 1n 1n 24n 50n)",
-             "xcopy vdd_copy vss_copy vdd_clean vss_clean clk drv chop rst v1p v1n psr_copy"]
-    if dummy:
-        lines += [f"vdummy dummy_source 0 pulse(-0.05 0.05 {start:.10e} 1n 1n 24n 50n)",
-                  "rdummy dummy_source dummy 1k", "cdummy dummy 0 1p"]
-    saved = ["v(v1p)", "v(v1n)", "v(vss_copy)", "v(xcopy.drvp)", "v(xcopy.chopp)"]
-    end = (RESET_EDGE + 12 * len(used) + 3) * STEP
-    lines += [".save " + " ".join(saved), ".control", "set num_threads=1", f"tran 1n {end:.10e} 0 5n",
-              f"write {name}.raw", "rusage time", ".endc"]
+             f"vdrive drv 0 pwl({drive})", f"vreference chop 0 pwl({reference})",
+             "xdrive vdd_copy vss_copy clk drv chop drvp drvn chopp chopn hwp_drive",
+             "xbridge vss_copy drvp drvn vgp vgn hwp_bridge",
+             "vcurrent_p vgp vcm_in 0", "vcurrent_n vgn vcm_in 0",
+             "xbias vdd_clean vss_clean iopamp iota2 vcm_in vcm_out hwp_bias",
+             "xload_opamp iopamp iopamp vdd_clean vdd_clean sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58",
+             "xload_ota2 iota2 iota2 vdd_clean vdd_clean sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58",
+             # the chopper's gate load on the reference lines
+             "cchop_p chopp vss_copy 150f", "cchop_n chopn vss_copy 150f"]
+    lines += rails(ripple)
+    end = (RESET_EDGE + 12 * len(DRIVE_WINDOWS) + 3) * STEP
+    lines += [".save v(drvp) v(chopp) v(vss_copy) i(vcurrent_p) i(vcurrent_n)", ".control", "set num_threads=1",
+              f"tran 1n {end:.10e} 0 5n", f"write {name}.raw", "rusage time", ".endc"]
     path = Path(folder) / f"{name}_body.cir"
     path.write_text("\n".join(lines) + "\n")
     return path
@@ -116,18 +161,28 @@ def increments(record):
 
 
 def per_degree(steps, used):
-    """Change of the mean int1 step per degree of bridge phase, from the two references' fitted steps."""
+    """Change of the mean of steps per degree of bridge phase, from the two references' fitted steps."""
     rows = np.column_stack([1 - used, used])
     (step_60, step_120), *_ = np.linalg.lstsq(rows, steps, rcond=None)
     # d(mean)/d(theta) = |step_60 - step_120| cos 30 per radian near balance
     return abs(step_60 - step_120) * np.cos(np.radians(30)) * np.pi / 180
 
 
+def chopped_charges(record, vdd):
+    """Each drive window's bridge charge, demodulated by the retimed reference that the run's own drive gave."""
+    moments = (RESET_EDGE + 12 * np.arange(len(DRIVE_WINDOWS) + 1)) * STEP
+    grid = np.linspace(moments[0], moments[-1], 24 * 2048 * len(DRIVE_WINDOWS) + 1)
+    current = np.interp(grid, record["time"], (record["i(vcurrent_p)"] - record["i(vcurrent_n)"]) / 2)
+    sign = np.where(np.interp(grid, record["time"], record["v(chopp)"] - record["v(vss_copy)"]) > vdd / 2, -1.0, 1.0)
+    total = np.concatenate([[0.0], np.cumsum((current * sign)[1:] * np.diff(grid))])
+    return np.diff(np.interp(moments, grid, total))
+
+
 def skew(record, vdd):
     """Mean delay from each DRVP rise to the following CHOPP rise, after the ripple started."""
     ground = record["v(vss_copy)"]
-    drive = spicerun.crossings(record["time"], record["v(xcopy.drvp)"] - ground, vdd / 2, True)
-    chop = spicerun.crossings(record["time"], record["v(xcopy.chopp)"] - ground, vdd / 2, True)
+    drive = spicerun.crossings(record["time"], record["v(drvp)"] - ground, vdd / 2, True)
+    chop = spicerun.crossings(record["time"], record["v(chopp)"] - ground, vdd / 2, True)
     drive = drive[drive > RIPPLE_START + 50e-9]
     return np.mean([chop[chop > edge][0] - edge for edge in drive[:-1] if (chop > edge).any()])
 
@@ -148,17 +203,18 @@ def main():
     folder, vdd = Path(signoff["dir"]), float(signoff["vdd"])
     seed = os.environ.get("SIGNOFF_SEED", "")
     sweep = os.environ.get("HWP_PSR_SWEEP") == "1"
+    split = os.environ.get("HWP_PSR_RIPPLED", "opamp,switches,bias,drive").split(",")
     rippled = set()
-    for block in os.environ.get("HWP_PSR_RIPPLED", "opamp,switches,drive,bias").split(","):
-        if block not in BLOCKS:
-            sys.exit(f"HWP_PSR_RIPPLED names {block!r}, not one of {', '.join(BLOCKS)}")
-        rippled.update(BLOCKS[block])
+    for block in split:
+        if block not in BLOCKS and block != "drive":
+            sys.exit(f"HWP_PSR_RIPPLED names {block!r}, not one of {', '.join(BLOCKS)}, drive")
+        rippled.update(BLOCKS.get(block, []))
 
     # bridge balance at this corner
     mu = bridge.balance(spicerun.bridge_charges(folder, vdd))
     used = modulator.reference_sequence(mu, WINDOWS)
 
-    # clean run and rippled runs
+    # ripple timings
     if sweep:
         cases = [(delay, phase) for phase in GROUND_PHASES for delay in DELAYS]
     elif os.environ.get("HWP_PSR_CASE"):
@@ -166,45 +222,68 @@ def main():
         cases = [(float(delay) * 1e-9, int(phase))]
     else:
         cases = [worst_case(signoff["corner"], seed)]
-    # The null run is made at the corners; a mismatch sample has the same time steps and tolerances as its corner.
+
+    # The core and the drive are simulated apart: the core with the drive's output stages on clean rails, and the
+    # drive into the bridge. The null run is made at the corners; a mismatch sample has its corner's time steps.
     copy = copy_subcircuit(folder, rippled)
-    runs = {"clean": (None, False)} | {f"ripple{index}": (case, False) for index, case in enumerate(cases)}
+    decks = {"clean": core_body(folder, "clean", used, None)}
+    decks |= {f"ripple{index}": core_body(folder, f"ripple{index}", used, case) for index, case in enumerate(cases)}
     if not seed:
-        runs["null"] = (cases[0], True)
-    decks = {name: spicerun.write_deck(folder, f"psr_{name}", [], levels=(), extra=[copy, body(folder, name, used, *run)])
-             for name, run in runs.items()}
+        decks["null"] = core_body(folder, "null", used, cases[0], dummy=True)
+    decks = {name: spicerun.write_deck(folder, f"psr_{name}", [], levels=(), extra=[copy, body])
+             for name, body in decks.items()}
+    with_drive = "drive" in split
+    if with_drive:
+        drives = {"drive_clean": drive_body(folder, "drive_clean", None)}
+        drives |= {f"drive{index}": drive_body(folder, f"drive{index}", case) for index, case in enumerate(cases)}
+        decks |= {name: spicerun.write_deck(folder, f"psr_{name}", [], levels=(), extra=[body])
+                  for name, body in drives.items()}
     spicerun.run_all(list(decks.values()), int(os.environ.get("HWP_PSR_JOBS", len(decks))))
 
-    clean = rawfile.read(folder / "clean.raw")
-    reference = increments(clean)
+    # core: change of the mean int1 step, in degrees
+    reference = increments(rawfile.read(folder / "clean.raw"))
     scale = per_degree(reference, used)
     nulls = []
-    if "null" in runs:
+    if "null" in decks:
         nulls.append(abs(increments(rawfile.read(folder / "null.raw")).mean() - reference.mean()) / scale)
+
+    # drive: change of the demodulated bridge charge at the sequence's density, in degrees
+    drive_windows = np.array(DRIVE_WINDOWS)
+    if with_drive:
+        clean_drive = rawfile.read(folder / "drive_clean.raw")
+        charges = chopped_charges(clean_drive, vdd)
+        charge_scale = per_degree(charges, drive_windows)
+
     results = []
     for index, (delay, phase) in enumerate(cases):
-        record = rawfile.read(folder / f"ripple{index}.raw")
-        shift = (increments(record).mean() - reference.mean()) / scale
-        change = skew(record, vdd) - skew(clean, vdd)
-        results.append((delay, phase, shift, change))
+        core = (increments(rawfile.read(folder / f"ripple{index}.raw")).mean() - reference.mean()) / scale
+        drive, change = 0.0, 0.0
+        if with_drive:
+            record = rawfile.read(folder / f"drive{index}.raw")
+            moved = chopped_charges(record, vdd) - charges
+            drive = ((1 - mu) * moved[drive_windows == 0].mean() + mu * moved[drive_windows == 1].mean()) / charge_scale
+            change = skew(record, vdd) - skew(clean_drive, vdd)
+        results.append((delay, phase, core + drive, core, drive, change))
         print(f"case: delay {delay * 1e9:.2f} ns, ground {'in phase' if phase > 0 else 'in antiphase'}, "
-              f"shift {shift:.5f} deg, skew change {change * 1e12:.2f} ps")
+              f"shift {core + drive:.5f} deg (core {core:.5f}, drive {drive:.5f}), skew change {change * 1e12:.2f} ps")
     key = f"{signoff['corner']}/seed{seed}" if seed else signoff["corner"]
     with open(folder / "psr_cases.csv", "w") as table:
-        table.write("case,delay_ns,ground,shift_deg,skew_change_ps\n")
-        for delay, phase, shift, change in results:
-            table.write(f"{key},{delay * 1e9:.3f},{phase},{shift:.6f},{change * 1e12:.3f}\n")
+        table.write("case,delay_ns,ground,shift_deg,core_deg,drive_deg,skew_change_ps\n")
+        for delay, phase, shift, core, drive, change in results:
+            table.write(f"{key},{delay * 1e9:.3f},{phase},{shift:.6f},{core:.6f},{drive:.6f},{change * 1e12:.3f}\n")
 
     worst = max(results, key=lambda result: abs(result[2]))
     print(f"mu_bridge = {mu:.5f}")
     print("sequence: " + "".join(map(str, used)))
-    print(f"rippled_blocks: {','.join(sorted(rippled))}")
+    print(f"rippled_blocks: {','.join(split)}")
     print(f"worst_delay_ns = {worst[0] * 1e9:.3f}")
     print(f"worst_ground = {worst[1]}")
     print(f"shift_deg = {abs(worst[2]):.5f}")
+    print(f"core_shift_deg = {worst[3]:.5f}")
+    print(f"drive_shift_deg = {worst[4]:.5f}")
     if nulls:
         print(f"null_deg = {max(nulls):.6f}")
-    print(f"skew_change_ps = {max(abs(result[3]) for result in results) * 1e12:.2f}")
+    print(f"skew_change_ps = {max(abs(result[5]) for result in results) * 1e12:.2f}")
     print(f"sensitivity_mv_per_deg = {scale * 1e3:.4f}")
     spicerun.print_cpu_time()
     if nulls and max(nulls) > NULL_LIMIT:

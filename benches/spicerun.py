@@ -121,16 +121,16 @@ def cycle_step(index):
     return (index - 1) // 12, (index - 1) % 12
 
 
-def logic_wave(high, count, edge=0.2e-9):
+def logic_wave(high, count, late=0.0, edge=0.2e-9):
     """PWL points of a logic signal that is high over the CLK periods, of the first count, for which high(index) holds.
 
-    Each change comes 0.3 ns after its CLK edge, as from a flip-flop of the control.
+    Each change comes 0.3 ns after its CLK edge, as from a flip-flop of the control, and late seconds later still.
     """
     points, level = [(0.0, 0.0)], 0
     for index in range(count):
         wanted = int(high(index))
         if wanted != level:
-            time = index * STEP + 0.3e-9
+            time = index * STEP + 0.3e-9 + late
             points += [(time, level), (time + edge, wanted)]
             level = wanted
     return " ".join(f"{time:.10e} {'{vdd}' if value else 0}" for time, value in points)

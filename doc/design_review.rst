@@ -1,8 +1,10 @@
 Design review
 =============
 
-The plan was reviewed once before design work, by reading and hand calculation. Each finding below is kept with
-its fix and the test or run that covers it. Findings from a second reading of the plan follow as S1 and S2.
+The plan was reviewed before design work, by reading and hand calculation, and again after the first circuit, with
+its measured figures. Each finding below is kept with its fix and the test or run that covers it. S1 and S2 come from
+a second reading of the first plan, C1 to C7 from the review of the first circuit, and R10 to R14 from the review of
+the changed plan.
 
 .. list-table::
    :header-rows: 1
@@ -36,15 +38,15 @@ its fix and the test or run that covers it. Findings from a second reading of th
      - blocker
      - hwp_drive runs on VDRV, filtered from VDD by a kit resistor and capacitor, and retimes DRV and CHOP with kit
        flip-flops on VDRV.
-     - psr bench with HWP_PSR_CASES=all (make psr-all): worst of ripple delays 0, 12.5, 25 and 37.5 ns with ground
-       ripple in phase and in antiphase, at every corner; it prints the change of the DRV-to-CHOP delay under ripple
-       (skew_change_ps). CI runs the first of these cases only, for its processor time, so the psr rows stay pending.
+     - make psr-sweep: ripple delays 0 to 41.67 ns in steps of 8.33 ns, ground in phase and in antiphase, at every
+       corner and in the five mismatch samples (doc/psr_sweep.md); the psr bench prints the change of the
+       DRV-to-CHOP delay under ripple (skew_change_ps). The psr rows are not met and stand in signoff/pending.
    * - R4
      - 0.02 degrees is 1.9 to 2.8 fC a cycle, below the accuracy of two separate runs at the default reltol.
      - major
-     - Each psr deck holds a clean hwp_core and a rippled one, with one CLK and one reference sequence, at
-       reltol 1e-4; each ripple case has its deck.
-     - psr bench prints null_deg and fails when it exceeds 0.002 degrees. The goal on it in
+     - The psr deck holds one copy of hwp_drive and hwp_core, simulated clean and rippled; at the corners a third run
+       takes the rippled run's time steps on clean rails (reltol 3e-4, trtol 20; see the departures).
+     - psr bench prints null_deg at the corners and fails when it exceeds 0.002 degrees. The goal on it in
        signoff/hacwienphase.toml cannot be judged, because goals read only the figures of rows; it stands in
        signoff/pending with that reason.
    * - R5
@@ -52,9 +54,7 @@ its fix and the test or run that covers it. Findings from a second reading of th
      - major
      - The psr deck holds hwp_core and its kit-cell buffers with a fixed reference sequence; planted circuit faults
        aim at AC rows.
-     - CI prints each bench's processor time from the run logs (.ci/cpu_time.py). In the sign-off run of the first
-       circuit each psr simulation of a pair of copies took about 6 processor minutes, and the whole run 208
-       processor minutes and 51 minutes on 8 cores, so CI runs one ripple case of the eight.
+     - CI prints each bench's processor time from the run logs (.ci/cpu_time.py) and the run's wall time; see R10.
    * - R6
      - The supply budget left out the logic, which reaches 80 uA with about 100 flip-flops at 6 MHz.
      - major
@@ -80,13 +80,92 @@ its fix and the test or run that covers it. Findings from a second reading of th
      - With mismatch, a clean and a rippled copy of hwp_core differ by more than the limit with no ripple at all,
        so subtracting one from the other measures the copies' mismatch.
      - major
-     - Each psr deck is simulated clean, rippled and, in a mismatch sample, clean again, with one mismatch draw, and
-       the bench reports the change in the copies' difference; the null is the clean pair without mismatch and the
-       repeated clean run with it.
-     - psr bench (shift and null_deg) at every corner and in the psr_mismatch samples, one ripple case in CI.
+     - The psr deck holds one copy, which keeps its mismatch draw across its clean and rippled runs, and the shift
+       is the change of that copy's mean step between them.
+     - psr bench at every corner and in the psr_mismatch samples, at the worst timing of the last sweep.
    * - S2
      - A 10-cycle supply run from reset covers only the power-up wait, so the drive, comparator and logic are idle.
      - major
      - The supply bench runs through the wait and RST and averages over 10 whole drive cycles of a running
        conversion; it fails when DRV, CHOP or LATCH does not toggle in that window.
      - supply bench.
+   * - C1
+     - Two identical cores left the psr deck's operating point in different states and stayed apart after RST (0.059
+       degrees on clean rails at ff_hot); the bridge current through the virtual-ground ties rails the op-amp during
+       RST.
+     - major
+     - RST shorts the first-stage outputs together and holds the output pmos gates at their DC level (xclamp,
+       xrestp, xrestn in hwp_opamp).
+     - int1_reset row in signoff/hacwienphase_core.toml (int1_transient bench): two extracted cores kicked to
+       opposite rails, then reset together, differ by at most 0.2 fC in their mean charge per cycle, at every
+       corner.
+   * - C2
+     - The psr bench's fixed 60/120 alternation did not balance the bridge at ss_cold and ff_hot, so int1 ramped to
+       0.8 V, far past the closed loop's range.
+     - major
+     - The reference sequence is first-order noise shaped at the bridge's balance, from a bridge run in the same
+       bench (model.modulator.reference_sequence).
+     - psr bench prints mu_bridge and the sequence; the int1_transient bench and the modulator bench use the same.
+   * - C3
+     - psr was not measured (one ripple case of eight in CI), all eight cases at tt read up to 0.116 degrees, and the
+       mismatch null compared a run with its exact repetition.
+     - major
+     - The bench was rebuilt (see R4, R10 and R13); the op-amp's share was split down to its devices and three
+       changes were tried.
+     - make psr-sweep (doc/psr_sweep.md); CI runs each corner's and sample's worst timing (benches/psr/worst.csv);
+       the split and the three attempts are in doc/supply_rejection.md. psr and psr_mismatch are not met and
+       stand in signoff/pending with their best figures.
+   * - C4
+     - int1 had not settled when sampled after a p = 4 edge, and the modulator fit read int1 and int2 leaks of 5 and
+       10 % a cycle at ss_cold.
+     - major
+     - The Miller resistor that left a slow doublet near 6 MHz went from 14 to 11 kOhm; the int2 leak was the
+       open-loop run's sequence ramping int2 out of range, and OTA2's tail went from 2 to 4 uA for its settling.
+     - int1_settling row in signoff/hacwienphase_core.toml (at most 1 mV at every corner, extracted); the modulator
+       bench prints int1_leak and int2_leak; make int2-transfer runs the second integrator's block bench.
+   * - C5
+     - At ff_hot the ota2_cmloop operating point left the comparator's latch and BS buffer metastable.
+     - minor
+     - A 1 GH inductor ties BS to VSS at DC in ota2_loop and ota2_cmloop; the op-amp benches have no latch.
+     - ota2_loop and ota2_cmloop print bench_supply_ua and the latch levels at every corner.
+   * - C6
+     - opamp_pm had 3.5 degrees and int1_zin 9 % of margin on the schematic, before the drawn core's loads.
+     - major
+     - The op-amp was resized with its extraction in the loop (Miller capacitor 1.7 pF, Miller resistor 11 kOhm);
+       the benches load each output with int2's capacitors (1 pF) instead of 2.5 pF.
+     - opamp_gbw, opamp_pm and int1_zin rows on the extracted leaves (signoff/hacwienphase.toml) and on the
+       assembled core's extraction (signoff/hacwienphase_core.toml), at every corner.
+   * - C7
+     - int1_swing tested OUTP 183 mV from VDD and OUTN 319 mV from VSS at ss_cold, and the output common mode sat
+       68 mV high.
+     - minor
+     - The bench servos each output to its own level; the first-stage loads and the tail are counts of unit devices,
+       which removed the narrow-width error behind the 68 mV.
+     - int1_swing prints both outputs' levels and the common-mode shift of its reference at every corner.
+   * - R10
+     - The full psr sweep at three corners and five samples does not fit CI.
+     - major
+     - CI runs the worst timing of the last sweep at each corner and in each sample; make psr-sweep runs every timing
+       and records its results.
+     - make psr-sweep (doc/psr_sweep.md, benches/psr/worst.csv); .ci/run prints each bench's processor time.
+   * - R11
+     - RST rails the op-amp, so the state after RST depends on what came before.
+     - major
+     - See C1.
+     - int1_reset row; the psr null.
+   * - R12
+     - Only 167 ns separate the p = 4 reference edge from the int1 sample.
+     - major
+     - See C4.
+     - int1_settling row, every corner, on the assembled core's extraction.
+   * - R13
+     - Ripple delays of 0, 12.5, 25 and 37.5 ns never put a ripple edge on a reference edge.
+     - major
+     - The sweep's delays are 0, 8.33, 16.67, 25, 33.33 and 41.67 ns, each with ground in phase and in antiphase.
+     - make psr-sweep.
+   * - R14
+     - No row saw the assembled core's output load and the integrating capacitors' plates over other leaves.
+     - major
+     - signoff/hacwienphase_core.toml lists the assembled core and runs the op-amp loop and Zin on its extraction;
+       the op-amp's inputs are ports of the core, so the loop breaks at its boundary.
+     - opamp_gbw, opamp_pm and int1_zin rows in signoff/hacwienphase_core.toml at every corner.

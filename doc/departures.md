@@ -1,6 +1,6 @@
 # Departures from the plan
 
-The first circuit follows the architecture as fixed by its design review, with the departures below. The VCM_IN levels are the bias string's ratio times VDD, read on the schematic by the bias_start bench in the sign-off run of .ci/run at c39382a (0.550, 0.495 and 0.605 V at tt, ss_cold and ff_hot); the bias current, 6.99 uA at tt, is from the same bench.
+The circuit follows the architecture as fixed by its design reviews, with the departures below. The VCM_IN levels are the bias string's ratio times VDD, read on the schematic by the bias_start bench in the sign-off run of .ci/run at c39382a (0.550, 0.495 and 0.605 V at tt, ss_cold and ff_hot); the bias current, 6.99 uA at tt, is from the same bench.
 
 | Topic | Plan | Built | Reason |
 |---|---|---|---|
@@ -11,3 +11,11 @@ The first circuit follows the architecture as fixed by its design review, with t
 | Comparator sum | a v1 + v2 | a second input pair in the StrongARM on the held v1 (HP, HN), with a = 1 | no charge sharing between the hold and the integrator capacitors |
 | VCM_IN | 0.55 V | 11/36 of VDD from the bias string: 0.495 V at 1.62 V, 0.605 V at 1.98 V | a level independent of VDD did not fit the bias budget in the first circuit |
 | Bias current | 6 uA | about 7 uA of the bias cell's own, 4.5 uA of it in the level string | the string charges 60 pF of integrating capacitance within the first reset |
+| Drive retiming | kit flip-flops retime DRV and CHOP | one kit flip-flop with both outputs (dfxbp) for each of DRV and CHOP, in place of one for each output | half the flip-flops on the clock; the drive's flip-flops were two thirds of every whole-circuit deck's processor time |
+| psr deck | two copies in one deck, one on clean rails, simulated clean and rippled; the null is the clean copy across the two runs | one copy, simulated clean and rippled; at the corners a third run puts the ripple on a resistor and capacitor beside the copy, which sits on clean rails, and its difference from the clean run is the null; reltol 3e-4 with trtol 20 | processor time: the two-copy deck took 35 minutes a corner once the leaves were drawn. At tt and the worst timing the one-copy deck read 0.1622 degrees with a null of 0.0012, the two-copy deck 0.1640 with 0.0004, and reltol 3e-4 against 1e-4 moved the two-copy figure by 0.0002 degrees |
+| Op-amp loop load | not stated; the first circuit's benches loaded each output with 2.5 pF | 1 pF a side in opamp_loop, opamp_cmloop and int1_zin | the outputs carry int2's sampling and feed-forward capacitors (0.2 and 0.5 pF) with their switches and wire during the int1 sample; the integrating capacitors' plates are in the drawn cells |
+| int1 settling row | v1's error at the sample after a p = 4 exchange | the virtual grounds' error at the sample against their settled value, with the part of v1 that the bridge still owes printed apart | the exchange throws the virtual grounds by about v1 and the bridge returns the charge it took over its slow pole, which is the bridge's transfer and not an integrator error (see the design failures) |
+| Modulator model | parameters from an open-loop run with a fixed sequence | int1 and int2 steps, gain and leaks fitted to the closed-loop run's own samples | the open-loop run cost a third of the bench; the model's ones count still follows from its own decisions. The parameters are to come from block runs |
+| Logic's share of supply current | a second supply run with the logic in d_cosim | the logic's own supply branch in the same run | one run in place of two |
+| Core input impedance | Zin with the chopper held | in the assembled core the bridge stays on the virtual grounds, in parallel with the integrator | the bridge is inside the drawn core; at about 85 kOhm a side at 500 kHz it lowers the figure by about 0.6 % of itself |
+| Bridge parasitics | simulated with the bridge's extraction | the res_generic_po model and Magic's extraction give the poly bodies no capacitance to the substrate | a kit limit: 17 fF of area and up to 17 fF of fringe a segment are missing, which a scratch AC run put at about -2 degrees of bridge phase at tt and 2.4 % more phase span over -40 to 125 C; the phase offset is calibrated out with the rest |

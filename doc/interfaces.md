@@ -1,19 +1,27 @@
 # Block interfaces
 
-Port orders of the leaf cells. Each leaf is one file, cells/NAME.spice, holding `.subckt NAME` with these ports.
-The logic's outputs reach the analog blocks through kit cells (sky130_fd_sc_hd) simulated as transistors.
+Port orders of the leaf cells and of the two levels above them. Each is one file, cells/NAME.spice, holding
+`.subckt NAME` with these ports. The logic's outputs reach the analog blocks through kit cells (sky130_fd_sc_hd)
+simulated as transistors. hwp_bridge, hwp_opamp, hwp_chopper, hwp_cint and hwp_bias are drawn (layout/hwp_core.tcl)
+and simulated from their extraction; hwp_core is drawn as their assembly.
 
 | Cell | Ports |
 |---|---|
 | hwp_bias | VDD VSS IOPAMP IOTA2 VCM_IN VCM_OUT |
 | hwp_drive | VDD VSS CLK DRV CHOP DRVP DRVN CHOPP CHOPN |
 | hwp_bridge | VSS DRVP DRVN INP INN |
-| hwp_opamp | VDD VSS INP INN OUTP OUTN VCM_OUT IBIAS |
+| hwp_opamp | VDD VSS INP INN OUTP OUTN VCM_OUT IBIAS RST RSTB |
 | hwp_chopper | VDD VSS CHOPP CHOPN INP INN OUTP OUTN C1I C1O C2I C2O |
 | hwp_cint | VDD VSS C1I C1O C2I C2O INP INN OUTP OUTN VCM_IN RST RSTB |
 | hwp_ota2 | VDD VSS INP INN OUTP OUTN VCM_OUT PHI1 PHI1B PHI2 PHI2B IBIAS |
 | hwp_int2 | VDD VSS V1P V1N GP GN OP ON HP HN VCM_IN VCM_OUT PHI1 PHI1B PHI2 PHI2B RST RSTB |
 | hwp_comparator | VDD VSS LATCH INP INN FFP FFN BS BSB |
+| hwp_core | VDD VSS DRVP DRVN CHOPP CHOPN RST RSTB VGP VGN INP INN OUTP OUTN VCM_IN VCM_OUT IOTA2 |
+| hwp_top | VDD VSS CLK DRV CHOP PHI1 PHI2 LATCH RST BS |
+
+hwp_core holds the bridge, chopper, op-amp, integrating capacitors and bias. Its virtual grounds (VGP, VGN) and the
+op-amp's inputs (INP, INN) are separate ports, joined in hwp_top, so that a bench can break the loop at the core's
+boundary. hwp_top holds hwp_drive, hwp_core, the second integrator, OTA2, the comparator and the kit-cell buffers.
 
 ## Signals
 
@@ -22,7 +30,7 @@ The logic's outputs reach the analog blocks through kit cells (sky130_fd_sc_hd) 
 | IOPAMP, IOTA2 | bias currents sunk by hwp_bias (NMOS mirror drains); each consumer holds the diode-connected PMOS at its pin |
 | VCM_IN | 0.55 V nominal, level of the virtual grounds and of the OTA2 inputs |
 | VCM_OUT | VDD/2, output common mode of both amplifiers |
-| DRV, CHOP | logic-level drive and reference from the control, retimed in hwp_drive on the falling CLK edge |
+| DRV, CHOP | logic-level drive and reference from the control, retimed in hwp_drive on the falling CLK edge by one flip-flop each, whose two outputs feed the two sides of the pair |
 | DRVP, DRVN | bridge drive, DRVP = DRV |
 | CHOPP, CHOPN | retimed reference and its complement, on the drive supply |
 | C1I, C1O, C2I, C2O | plates of the two integrating capacitors, I on the virtual-ground side and O on the op-amp output side |
