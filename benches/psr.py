@@ -238,7 +238,7 @@ def main():
         drives |= {f"drive{index}": drive_body(folder, f"drive{index}", case) for index, case in enumerate(cases)}
         decks |= {name: spicerun.write_deck(folder, f"psr_{name}", [], levels=(), extra=[body])
                   for name, body in drives.items()}
-    spicerun.run_all(list(decks.values()), int(os.environ.get("HWP_PSR_JOBS", len(decks))))
+    spicerun.run_all(list(decks.values()), int(os.environ.get("HWP_PSR_JOBS", 2)))
 
     # core: change of the mean int1 step, in degrees
     reference = increments(rawfile.read(folder / "clean.raw"))

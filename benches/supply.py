@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches import spicerun  # noqa: E402
 from model import rawfile  # noqa: E402
 
-WINDOW_CYCLES = 10
+WINDOW_CYCLES = 6
 SKIP_CYCLES = 1
 
 

@@ -44,8 +44,9 @@ the changed plan.
    * - R4
      - 0.02 degrees is 1.9 to 2.8 fC a cycle, below the accuracy of two separate runs at the default reltol.
      - major
-     - The psr deck holds one copy of hwp_drive and hwp_core, simulated clean and rippled; at the corners a third run
-       takes the rippled run's time steps on clean rails (reltol 3e-4, trtol 20; see the departures).
+     - The psr bench simulates hwp_core (clean, rippled, and at the corners a third run that takes the rippled run's
+       time steps on clean rails) and hwp_drive into the bridge apart, and adds their shifts (reltol 3e-4, trtol 20;
+       see the departures).
      - psr bench prints null_deg at the corners and fails when it exceeds 0.002 degrees. The goal on it in
        signoff/hacwienphase.toml cannot be judged, because goals read only the figures of rows; it stands in
        signoff/pending with that reason.
@@ -80,8 +81,8 @@ the changed plan.
      - With mismatch, a clean and a rippled copy of hwp_core differ by more than the limit with no ripple at all,
        so subtracting one from the other measures the copies' mismatch.
      - major
-     - The psr deck holds one copy, which keeps its mismatch draw across its clean and rippled runs, and the shift
-       is the change of that copy's mean step between them.
+     - The psr bench's decks hold one copy each, which keeps its mismatch draw across its clean and rippled runs,
+       and the shift is the change of that copy's mean step between them.
      - psr bench at every corner and in the psr_mismatch samples, at the worst timing of the last sweep.
    * - S2
      - A 10-cycle supply run from reset covers only the power-up wait, so the drive, comparator and logic are idle.

@@ -35,7 +35,7 @@ def test_balance_of_known_steps():
 
 def rows(key, shifts):
     return [{"case": key, "delay_ns": f"{8.333 * index:.3f}", "ground": "1", "shift_deg": f"{shift}",
-             "skew_change_ps": "0"} for index, shift in enumerate(shifts)]
+             "core_deg": f"{shift}", "drive_deg": "0", "skew_change_ps": "0"} for index, shift in enumerate(shifts)]
 
 
 @pytest.mark.parametrize("shifts", [[0.01, -0.05, 0.03], [0.03, -0.05, 0.01], [-0.05, 0.01, 0.03]])

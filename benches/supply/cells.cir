@@ -13,6 +13,6 @@ xtop vdd vss clk drv chop phi1 phi2 latch rst bs hwp_top
 .save v(rst) v(drv) v(xtop.chopp) v(latch) v(vdd) i(vsupply) i(vlogic)
 .control
 set num_threads=1
-tran 1n 48u 0 2n
+tran 1n 41u 0 2n
 write cells.raw
 .endc

@@ -12,7 +12,7 @@ The circuit follows the architecture as fixed by its design reviews, with the de
 | VCM_IN | 0.55 V | 11/36 of VDD from the bias string: 0.495 V at 1.62 V, 0.605 V at 1.98 V | a level independent of VDD did not fit the bias budget in the first circuit |
 | Bias current | 6 uA | about 7 uA of the bias cell's own, 4.5 uA of it in the level string | the string charges 60 pF of integrating capacitance within the first reset |
 | Drive retiming | kit flip-flops retime DRV and CHOP | one kit flip-flop with both outputs (dfxbp) for each of DRV and CHOP, in place of one for each output | half the flip-flops on the clock; the drive's flip-flops were two thirds of every whole-circuit deck's processor time |
-| psr deck | two copies in one deck, one on clean rails, simulated clean and rippled; the null is the clean copy across the two runs | one copy, simulated clean and rippled; at the corners a third run puts the ripple on a resistor and capacitor beside the copy, which sits on clean rails, and its difference from the clean run is the null; reltol 3e-4 with trtol 20 | processor time: the two-copy deck took 35 minutes a corner once the leaves were drawn. At tt and the worst timing the one-copy deck read 0.1622 degrees with a null of 0.0012, the two-copy deck 0.1640 with 0.0004, and reltol 3e-4 against 1e-4 moved the two-copy figure by 0.0002 degrees |
+| psr deck | two copies of hwp_drive and hwp_core in one deck, one on clean rails, simulated clean and rippled; the null is the clean copy across the two runs | the core and the drive are simulated apart and their shifts added: hwp_core, its bridge and chopper driven by kit inverters on clean rails, clean and rippled, with a third run at the corners that puts the ripple on a resistor and capacitor beside the core as the null; and hwp_drive into the bridge, clean and rippled, for four windows; reltol 3e-4 with trtol 20 | processor time: the two-copy deck took 35 minutes a corner once the leaves were drawn, and the drive's flip-flops were two thirds of it. At tt and the worst timing the split read 0.1769 degrees against 0.1641 for two full copies, with a slightly different Miller network (doc Supply rejection) |
 | Op-amp loop load | not stated; the first circuit's benches loaded each output with 2.5 pF | 1 pF a side in opamp_loop, opamp_cmloop and int1_zin | the outputs carry int2's sampling and feed-forward capacitors (0.2 and 0.5 pF) with their switches and wire during the int1 sample; the integrating capacitors' plates are in the drawn cells |
 | int1 settling row | v1's error at the sample after a p = 4 exchange | the virtual grounds' error at the sample against their settled value, with the part of v1 that the bridge still owes printed apart | the exchange throws the virtual grounds by about v1 and the bridge returns the charge it took over its slow pole, which is the bridge's transfer and not an integrator error (see the design failures) |
 | Modulator model | parameters from an open-loop run with a fixed sequence | int1 and int2 steps, gain and leaks fitted to the closed-loop run's own samples | the open-loop run cost a third of the bench; the model's ones count still follows from its own decisions. The parameters are to come from block runs |

@@ -74,4 +74,4 @@ At ff_hot the ota2_cmloop operating point left the comparator's NOR latch and th
 
 ## Supply-rejection deck too slow once the leaves were drawn
 
-With the leaves extracted the two-copy psr deck took 35 processor minutes a corner at tt, which would have made the psr rows alone larger than the CI budget. The drive's four flip-flops and their clock were two thirds of the cost: a scratch run without hwp_drive took a quarter of the time. hwp_drive now retimes with two flip-flops with both outputs (the two sides of a pair leave one slave latch), the deck runs at reltol 3e-4 with trtol 20, which moved the shift by 0.0002 degrees against reltol 1e-4, and it holds one copy, simulated clean and rippled in separate runs, with a third run at the corners that takes the rippled run's time steps on clean rails as the null.
+With the leaves extracted the two-copy psr deck took 35 processor minutes a corner at tt, which would have made the psr rows alone larger than the CI budget. The drive's four flip-flops and their clock were two thirds of the cost: a scratch run without hwp_drive took a quarter of the time. hwp_drive now retimes with two flip-flops with both outputs (the two sides of a pair leave one slave latch). The deck runs at reltol 3e-4 with trtol 20, which moved the two-copy shift by 0.0001 degrees against reltol 1e-4, and the core and the drive are simulated apart, the drive for four windows only; at tt and the worst timing that reads 0.1769 degrees against 0.1641 for two full copies with a slightly different Miller network.
