@@ -54,15 +54,17 @@ signoff: all
 clean:
 	rm -rf build
 
-# every ripple timing of the psr bench at each corner and in each mismatch sample; too long for CI
+# every ripple timing of the psr bench at each corner and in the mismatch samples at tt; too long for CI
 # It records the results in doc/psr_sweep.md and the worst timings, which CI runs, in benches/psr/worst.csv.
 # PSR_JOBS sets the simulations that each of its two corner runs keeps going at once.
 PSR_JOBS ?= 4
 psr-sweep: all
 	rm -rf build/psr-sweep
 	name="make psr-sweep at commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with uncommitted changes')"; \
-	HWP_PSR_SWEEP=1 HWP_PSR_JOBS=$(PSR_JOBS) signoff sim signoff/hacwienphase.toml psr --corner tt,ss_cold,ff_hot \
-	  --out build/psr-sweep -j 2 | tee build/psr-sweep.log; \
+	HWP_PSR_SWEEP=1 HWP_PSR_JOBS=$(PSR_JOBS) signoff sim signoff/hacwienphase.toml psr --corner ss_cold,ff_hot --samples 0 \
+	  --out build/psr-sweep/corners -j 2 | tee build/psr-sweep.log; \
+	HWP_PSR_SWEEP=1 HWP_PSR_JOBS=$(PSR_JOBS) signoff sim signoff/hacwienphase.toml psr --corner tt \
+	  --out build/psr-sweep/typical -j 2 | tee -a build/psr-sweep.log; \
 	$(PYTHON) benches/psr/record_sweep.py build/psr-sweep "$$name"
 
 # the second integrator's block bench at the locked corners, outside CI

@@ -238,7 +238,8 @@ def main():
         drives |= {f"drive{index}": drive_body(folder, f"drive{index}", case) for index, case in enumerate(cases)}
         decks |= {name: spicerun.write_deck(folder, f"psr_{name}", [], levels=(), extra=[body])
                   for name, body in drives.items()}
-    spicerun.run_all(list(decks.values()), int(os.environ.get("HWP_PSR_JOBS", 2)))
+    # one deck at a time unless asked: the sign-off already runs four benches at once
+    spicerun.run_all(list(decks.values()), int(os.environ.get("HWP_PSR_JOBS", 1)))
 
     # core: change of the mean int1 step, in degrees
     reference = increments(rawfile.read(folder / "clean.raw"))

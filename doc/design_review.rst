@@ -39,7 +39,7 @@ the changed plan.
      - hwp_drive runs on VDRV, filtered from VDD by a kit resistor and capacitor, and retimes DRV and CHOP with kit
        flip-flops on VDRV.
      - make psr-sweep: ripple delays 0 to 41.67 ns in steps of 8.33 ns, ground in phase and in antiphase, at every
-       corner and in the five mismatch samples (doc/psr_sweep.md); the psr bench prints the change of the
+       corner and in the five mismatch samples (Supply-rejection sweep); the psr bench prints the change of the
        DRV-to-CHOP delay under ripple (skew_change_ps). The psr rows are not met and stand in signoff/pending.
    * - R4
      - 0.02 degrees is 1.9 to 2.8 fC a cycle, below the accuracy of two separate runs at the default reltol.
@@ -59,8 +59,9 @@ the changed plan.
    * - R6
      - The supply budget left out the logic, which reaches 80 uA with about 100 flip-flops at 6 MHz.
      - major
-     - The supply bench simulates the synthesised control as kit cells on transistors, and once more with d_cosim.
-     - supply bench prints current_ua, current_cosim_ua and their difference (logic_share_ua).
+     - The supply bench simulates the synthesised control as kit cells on transistors, on a supply branch of its
+       own.
+     - supply bench prints current_ua, the logic's branch (logic_share_ua) and the rest (analog_ua).
    * - R7
      - The bridge's slow pole leaves 119 mK in the first fast-mode result after a one-cycle reset.
      - major
@@ -113,8 +114,8 @@ the changed plan.
      - major
      - The bench was rebuilt (see R4, R10 and R13); the op-amp's share was split down to its devices and three
        changes were tried.
-     - make psr-sweep (doc/psr_sweep.md); CI runs each corner's and sample's worst timing (benches/psr/worst.csv);
-       the split and the three attempts are in doc/supply_rejection.md. psr and psr_mismatch are not met and
+     - make psr-sweep (Supply-rejection sweep); CI runs each corner's and sample's worst timing (benches/psr/worst.csv);
+       the split and the three attempts are in Supply rejection. psr and psr_mismatch are not met and
        stand in signoff/pending with their best figures.
    * - C4
      - int1 had not settled when sampled after a p = 4 edge, and the modulator fit read int1 and int2 leaks of 5 and
@@ -148,7 +149,7 @@ the changed plan.
      - major
      - CI runs the worst timing of the last sweep at each corner and in each sample; make psr-sweep runs every timing
        and records its results.
-     - make psr-sweep (doc/psr_sweep.md, benches/psr/worst.csv); .ci/run prints each bench's processor time.
+     - make psr-sweep (Supply-rejection sweep, benches/psr/worst.csv); .ci/run prints each bench's processor time.
    * - R11
      - RST rails the op-amp, so the state after RST depends on what came before.
      - major

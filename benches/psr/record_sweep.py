@@ -21,7 +21,7 @@ def worst_cases(rows, wanted, timings=12):
 def main():
     folder, run = Path(sys.argv[1]), sys.argv[2]
     rows = []
-    for path in sorted(folder.glob("spec/psr/*/psr_cases.csv")):
+    for path in sorted(folder.rglob("psr_cases.csv")):
         rows += list(csv.DictReader(path.open()))
     wanted = list(CORNERS) + [f"tt/seed{seed}" for seed in range(1, SAMPLES + 1)]
     try:

@@ -11,7 +11,7 @@ hacwienphase is a resistor-based temperature sensor IP for SKY130 (sky130A), mea
  v1 -> hwp_int2 + hwp_ota2 -> v2 -> hwp_comparator (v2 + v1 held) -> BS
 ```
 
-The circuit is hand-written SPICE in cells/, one block a file, with each device's size and its reason beside it. hwp_core (bridge, op-amp, chopper, integrating capacitors, bias) is the drawn core: layout/hwp_core.tcl, one Magic script run by `make`, draws its five leaves from the kit's device generators and assembles them, and every bench simulates the leaves from their extraction. hwp_top (hwp_drive, hwp_core, second integrator, OTA2, comparator and the kit-cell interface to the logic) is the level above. The control logic is synthesisable SystemVerilog; every whole-circuit transient runs it in Icarus through ngspice's d_cosim, and the supply bench runs it as Yosys-synthesised sky130_fd_sc_hd cells on transistors. The Python model in model/ is cycle-exact to the logic. doc/interfaces.md gives the ports and the timing, doc/departures.md lists where the circuit departs from the plan, doc/design_review.rst the review findings with their tests, and doc/design_failures.md what failed on the way and why.
+The circuit is hand-written SPICE in cells/, one block a file, with each device's size and its reason beside it. hwp_core (bridge, op-amp, chopper, integrating capacitors, bias) is the drawn core: layout/hwp_core.tcl, one Magic script run by `make`, draws its five leaves from the kit's device generators and assembles them, and every bench simulates the leaves from their extraction. hwp_top (hwp_drive, hwp_core, second integrator, OTA2, comparator and the kit-cell interface to the logic) is the level above. The control logic is synthesisable SystemVerilog; every whole-circuit transient runs it in Icarus through ngspice's d_cosim, and the supply bench runs it as Yosys-synthesised sky130_fd_sc_hd cells on transistors. The Python model in model/ is cycle-exact to the logic. Of the documents in doc/, Block interfaces gives the ports and the timing, Departures from the plan lists where the circuit departs from the plan, Design review the review findings with their tests, and Design failures what failed on the way and why.
 
 ![Drawn core](doc/plots/hwp_core_layout.png)
 
@@ -48,4 +48,4 @@ Run the tests of the model and the measurements, and the full sign-off of both c
     signoff run signoff/hacwienphase.toml
     signoff run signoff/hacwienphase_core.toml
 
-Sweeps too long for CI are make targets whose recorded results the documents cite: `make psr-sweep` runs every ripple timing of the supply-rejection bench at each corner and in each mismatch sample and writes doc/psr_sweep.md and the worst timings that CI runs (benches/psr/worst.csv); `make crossed-corners` runs each block's shortest bench and the modulator at four crossed corners (doc/crossed_corners.md); `make int2-transfer` runs the second integrator's block bench. .ci/run builds everything, runs the tests and both sign-offs, and prints signoff/pending, each bench's processor time, the run's wall time and its processor time.
+Sweeps too long for CI are make targets whose recorded results the documents cite: `make psr-sweep` runs every ripple timing of the supply-rejection bench at each corner and in the five mismatch samples at tt and records them in the Supply-rejection sweep, with the worst timings that CI runs in benches/psr/worst.csv; `make crossed-corners` runs each block's shortest bench and the modulator at four crossed corners (Crossed corners); `make int2-transfer` runs the second integrator's block bench. .ci/run builds everything, runs the tests and both sign-offs, and prints signoff/pending, each bench's processor time, the run's wall time and its processor time.

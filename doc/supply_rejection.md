@@ -1,6 +1,6 @@
 # Supply rejection
 
-The psr bench (benches/psr.py) simulates the core and the drive apart and adds their shifts. The core deck holds hwp_core with its reset buffers and int2's load on the copy's rails, its bridge and chopper driven by kit inverters on clean rails, and a reference sequence whose density is the bridge's balance at that corner (from a short bridge run in the same bench). It is simulated clean and rippled, and the core's shift is the change of its mean first-integrator step per cycle, in degrees of bridge phase. At the corners a third run puts the ripple on a resistor and capacitor beside the core, which sits on clean rails; its difference from the clean run is the null, and the bench fails when it exceeds 0.002 degrees. The drive deck holds hwp_drive on the copy's rails into the bridge, whose virtual grounds are held by ammeters; the drive's shift is the change of the bridge charge demodulated by the drive's own retimed reference, at the sequence's density. A mismatch sample keeps its draw across its runs. The ripple is 100 mV peak to peak on VDD and 50 mV on ground, square at 20 MHz with 1 ns edges, delayed by 0, 8.33, 16.67, 25, 33.33 or 41.67 ns against the CLK, with ground in phase or in antiphase. CI runs, at each corner and in each mismatch sample, the timing that the last `make psr-sweep` found worst there (benches/psr/worst.csv); the sweep's results are in doc/psr_sweep.md.
+The psr bench (benches/psr.py) simulates the core and the drive apart and adds their shifts. The core deck holds hwp_core with its reset buffers and int2's load on the copy's rails, its bridge and chopper driven by kit inverters on clean rails, and a reference sequence whose density is the bridge's balance at that corner (from a short bridge run in the same bench). It is simulated clean and rippled, and the core's shift is the change of its mean first-integrator step per cycle, in degrees of bridge phase. At the corners a third run puts the ripple on a resistor and capacitor beside the core, which sits on clean rails; its difference from the clean run is the null, and the bench fails when it exceeds 0.002 degrees. The drive deck holds hwp_drive on the copy's rails into the bridge, whose virtual grounds are held by ammeters; the drive's shift is the change of the bridge charge demodulated by the drive's own retimed reference, at the sequence's density. A mismatch sample keeps its draw across its runs. The ripple is 100 mV peak to peak on VDD and 50 mV on ground, square at 20 MHz with 1 ns edges, delayed by 0, 8.33, 16.67, 25, 33.33 or 41.67 ns against the CLK, with ground in phase or in antiphase. CI runs, at each corner and in each mismatch sample, the timing that the last `make psr-sweep` found worst there (benches/psr/worst.csv); the sweep's results are in the Supply-rejection sweep.
 
 The specification's limit is 0.02 degrees, and it is not met: psr and psr_mismatch stay in signoff/pending with the figures below.
 
@@ -40,4 +40,4 @@ None of the three changes the shift by more than a few percent, although each re
 
 At tt, delay 8.33 ns, ground in antiphase, on the drawn leaves, the shift was measured four ways with `signoff sim` runs (HWP_PSR_CASE set) while the op-amp's Miller network was being retuned: a deck of two full copies (hwp_drive and hwp_core) at reltol 1e-4, 0.1641 degrees with a null of 0.0004, and the same deck at reltol 3e-4 with trtol 20, 0.1640 with 0.00006, both with 9.6 kOhm and 1.8 pF; one full copy in clean and rippled runs, 0.1622 with 0.0012, with 11 kOhm and 1.8 pF; and the split above, 0.1769 (core 0.1747, drive 0.0023) with 0.0001, with the op-amp as built (11 kOhm, 1.7 pF). The looser tolerances cost nothing, and the split reads about 8 % above the full copies, part of which is the Miller network, on the safe side; it costs about a third of their processor time, which is what fits the CI budget (see the departures).
 
-The drawn core's figures at every corner and in the five samples are in doc/psr_sweep.md and in the sign-off run named in the README.
+The drawn core's figures at every corner and in the five samples are in the Supply-rejection sweep and in the sign-off run named in the README.
