@@ -11,9 +11,10 @@ xlogic clk reset_n enable mode bs drv chop phi1 phi2 latch rst bsr vdd_logic vss
 xtop vdd vss clk drv chop phi1 phi2 latch rst bs hwp_top
 
 .save v(rst) v(drv) v(xtop.chopp) v(latch) v(vdd) i(vsupply) i(vlogic)
-* 4 ns step ceiling, as in the modulator bench
+* The synthesised control stopped after five drive cycles on a 4 ns step ceiling (LATCH stuck, RST never fell),
+* and ran with 2 ns and with none; see the design failures.
 .control
 set num_threads=1
-tran 1n 41u 0 4n
+tran 1n 41u 0 2n
 write cells.raw
 .endc

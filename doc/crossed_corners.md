@@ -15,7 +15,7 @@ benches/crossed/hacwienphase_crossed.toml includes signoff/hacwienphase.toml, an
 
 ## Running
 
-`make crossed-corners` runs each block's shortest bench (opamp_loop, opamp_cmloop, int1_zin, int1_swing, ota2_loop, ota2_cmloop, bias_start) and the second integrator's block bench (int2_transfer) at the four corners, four at a time, and then the modulator bench (the whole circuit against the model) at the four corners, four at a time. The modulator takes about 30 processor minutes a corner and runs a short bridge deck before the whole circuit. `MODULATOR_CORNERS=ss_hot` (commas between names) narrows the modulator to some corners.
+`make crossed-corners` runs each block's shortest bench (opamp_loop, opamp_cmloop, int1_zin, int1_swing, ota2_loop, ota2_cmloop, bias_start) and the second integrator's block bench (int2_transfer) at the four corners, four at a time, and then the modulator bench (the whole circuit against the model) at the four corners, four at a time. The modulator takes about 25 processor minutes a corner and runs a short bridge deck before the whole circuit. `MODULATOR_CORNERS=ss_hot` (commas between names) narrows the modulator to some corners.
 
 benches/crossed/table.py writes build/crossed/table.md: one line for each figure that a locked row judges, with the limit of that row and whether it is met, and a second table of every other figure that the benches print. A run that fails or prints no figure stands as a failed line. The target exits non-zero when any line is unmet or failed, after writing the table. A row that the locked file holds at named corners only (int1_swing at ss_cold) is judged here against the same limit and marked so; for the ones count, modulator_ones, which holds at every corner, stands in for modulator_typical. The table's first line names the command, the commit and the checksums of the uncommitted cells, taken when the run starts.
 
@@ -23,9 +23,9 @@ build/crossed/blocks.log and build/crossed/modulator.log hold what signoff print
 
 ## Results
 
-The table below is build/crossed/table.md of one whole `make crossed-corners` run on the drawn leaves (every bench simulates hwp_bridge, hwp_opamp, hwp_chopper, hwp_cint and hwp_bias from their extraction), copied as the target wrote it. Every row that a locked limit judges is met at all four crossed corners: the modulator's ones count equals the model's at each, and the smallest margins are 301.8 mV for int1 and 325.9 mV for int2 at ss_cold_passives_low, where the bridge's balance is lowest (mu 0.32). The second integrator's block bench (int2_transfer), which no row judges, stops at ff_hot_passives_high with a too small time step at a switch-phase edge; with method=gear it stopped earlier. Its cause is not found, so it stands in signoff/pending; the modulator, which holds the same int2 and OTA2, runs at that corner and meets its rows. The modulator took 1741 to 1859 processor seconds a corner (its cpu_seconds), with the machine shared by other runs.
+The table below is build/crossed/table.md of one whole `make crossed-corners` run on the drawn leaves (every bench simulates hwp_bridge, hwp_opamp, hwp_chopper, hwp_cint and hwp_bias from their extraction), copied as the target wrote it. Every row that a locked limit judges is met at all four crossed corners: the modulator's ones count equals the model's at each, and the smallest margins are 302 mV for int1 and 326 mV for int2 at ss_cold_passives_low, where the bridge's balance is lowest (mu 0.32). The second integrator's block bench (int2_transfer), which no row judges, stops at ff_hot_passives_high with a too small time step at a switch-phase edge, as it did in the run before this one on commit be6c4f3; with method=gear it stopped earlier. Its cause is not found, so it stands in signoff/pending; the modulator, which holds the same int2 and OTA2, runs at that corner and meets its rows. The modulator took 1369 to 1506 processor seconds a corner (its cpu_seconds) on its 4 ns step ceiling, four corners at a time.
 
-Made by `make crossed-corners` on commit be6c4f3.
+Made by `make crossed-corners` on commit 90e4e32.
 
 | Bench | Corner | Figure | Value | Unit | Row | Limit | Met |
 |---|---|---|---|---|---|---|---|
@@ -66,13 +66,13 @@ Made by `make crossed-corners` on commit be6c4f3.
 | modulator | ss_hot | int2_margin_mv | 384.2 | mV | modulator_int2_clip | at least 0 | yes |
 | modulator | ff_cold | ones_error | 0 |  | modulator_ones | at most 2 | yes |
 | modulator | ff_cold | int1_margin_mv | 382.7 | mV | modulator_int1_clip | at least 0 | yes |
-| modulator | ff_cold | int2_margin_mv | 388.6 | mV | modulator_int2_clip | at least 0 | yes |
+| modulator | ff_cold | int2_margin_mv | 388.8 | mV | modulator_int2_clip | at least 0 | yes |
 | modulator | ss_cold_passives_low | ones_error | 0 |  | modulator_ones | at most 2 | yes |
-| modulator | ss_cold_passives_low | int1_margin_mv | 301.8 | mV | modulator_int1_clip | at least 0 | yes |
-| modulator | ss_cold_passives_low | int2_margin_mv | 325.9 | mV | modulator_int2_clip | at least 0 | yes |
+| modulator | ss_cold_passives_low | int1_margin_mv | 302 | mV | modulator_int1_clip | at least 0 | yes |
+| modulator | ss_cold_passives_low | int2_margin_mv | 326 | mV | modulator_int2_clip | at least 0 | yes |
 | modulator | ff_hot_passives_high | ones_error | 0 |  | modulator_ones | at most 2 | yes |
 | modulator | ff_hot_passives_high | int1_margin_mv | 543.8 | mV | modulator_int1_clip | at least 0 | yes |
-| modulator | ff_hot_passives_high | int2_margin_mv | 506.9 | mV | modulator_int2_clip | at least 0 | yes |
+| modulator | ff_hot_passives_high | int2_margin_mv | 506.8 | mV | modulator_int2_clip | at least 0 | yes |
 | int2_transfer | ff_hot_passives_high | | failed: ngspice: doAnalyses: TRAN:  Timestep too small; time = 4.9167e-05, timestep = 2.5e-21: cause unrecorded., tran simulation(s) aborted and 22 more; see build/crossed/blocks/spec/int2_transfer/ff_hot_passives_high/run.log | | | | no |
 
 | Bench | Corner | Other figures |
@@ -105,10 +105,10 @@ Made by `make crossed-corners` on commit be6c4f3.
 | bias_start | ff_cold | iopamp_final 4.6437e-06, iota2_final 1.8575e-06, vcm_in_final 0.49499, vcm_out_final 0.80998, isupply_final -1.3174e-05, iopamp_ua 4.6437, iota2_ua 1.8575, bias_supply_ua 6.6726, vcm_in_v 0.49499, vcm_out_v 0.80998 |
 | bias_start | ss_cold_passives_low | iopamp_final 4.7208e-06, iota2_final 1.8882e-06, vcm_in_final 0.49499, vcm_out_final 0.80998, isupply_final -1.3855e-05, iopamp_ua 4.7208, iota2_ua 1.8882, bias_supply_ua 7.2465, vcm_in_v 0.49499, vcm_out_v 0.80998 |
 | bias_start | ff_hot_passives_high | iopamp_final 4.9638e-06, iota2_final 1.9855e-06, vcm_in_final 0.60499, vcm_out_final 0.98998, isupply_final -1.3327e-05, iopamp_ua 4.9638, iota2_ua 1.9855, bias_supply_ua 6.3774, vcm_in_v 0.60499, vcm_out_v 0.98998 |
-| modulator | ss_hot | mu_bridge 0.58977, charge_60_pc -3.1477, charge_120_pc 2.1894, step_60_mv -210.86, step_120_mv 141.43, int1_gain_v_per_pc 0.06601, edge_charge_fc 46.794, int1_leak 0.00073, int2_gain 0.4982, int2_leak 0.00372, ones_model 15, ones_circuit 15, model_int1_peak_mv 218.4, model_int2_peak_mv 147.4, vg_common_after_reset_v 0.4941, vg_common_at_end_v 0.494, vg_common_drift_mv -0.14, cpu_seconds 1741.3 |
-| modulator | ff_cold | mu_bridge 0.46227, charge_60_pc -2.9595, charge_120_pc 3.4426, step_60_mv -197.8, step_120_mv 222.32, int1_gain_v_per_pc 0.06562, edge_charge_fc 54.732, int1_leak 0.00881, int2_gain 0.4989, int2_leak 0.00159, ones_model 21, ones_circuit 21, model_int1_peak_mv 248.2, model_int2_peak_mv 117.6, vg_common_after_reset_v 0.4948, vg_common_at_end_v 0.4951, vg_common_drift_mv 0.35, cpu_seconds 1858.9 |
-| modulator | ss_cold_passives_low | mu_bridge 0.31623, charge_60_pc -2.0832, charge_120_pc 4.5044, step_60_mv -159.53, step_120_mv 328.52, int1_gain_v_per_pc 0.07409, edge_charge_fc 70.055, int1_leak 0.02178, int2_gain 0.5001, int2_leak -0.00247, ones_model 27, ones_circuit 27, model_int1_peak_mv 271.2, model_int2_peak_mv 246.4, vg_common_after_reset_v 0.4977, vg_common_at_end_v 0.4964, vg_common_drift_mv -1.24, cpu_seconds 1784.9 |
-| modulator | ff_hot_passives_high | mu_bridge 0.72477, charge_60_pc -4.0606, charge_120_pc 1.542, step_60_mv -239.7, step_120_mv 87.882, int1_gain_v_per_pc 0.05847, edge_charge_fc 38.986, int1_leak 0.00822, int2_gain 0.4986, int2_leak 0.00149, ones_model 10, ones_circuit 10, model_int1_peak_mv 239.7, model_int2_peak_mv 224.1, vg_common_after_reset_v 0.6025, vg_common_at_end_v 0.6036, vg_common_drift_mv 1.08, cpu_seconds 1746.2 |
+| modulator | ss_hot | mu_bridge 0.58977, charge_60_pc -3.1477, charge_120_pc 2.1894, step_60_mv -210.86, step_120_mv 141.42, int1_gain_v_per_pc 0.06601, edge_charge_fc 46.843, int1_leak 0.00078, int2_gain 0.4982, int2_leak 0.00374, ones_model 15, ones_circuit 15, model_int1_peak_mv 218.4, model_int2_peak_mv 148.5, vg_common_after_reset_v 0.4941, vg_common_at_end_v 0.4939, vg_common_drift_mv -0.19, cpu_seconds 1368.9 |
+| modulator | ff_cold | mu_bridge 0.46227, charge_60_pc -2.9595, charge_120_pc 3.4426, step_60_mv -197.81, step_120_mv 222.32, int1_gain_v_per_pc 0.06562, edge_charge_fc 54.761, int1_leak 0.0088, int2_gain 0.4989, int2_leak 0.00159, ones_model 21, ones_circuit 21, model_int1_peak_mv 248.2, model_int2_peak_mv 117.5, vg_common_after_reset_v 0.4948, vg_common_at_end_v 0.4951, vg_common_drift_mv 0.34, cpu_seconds 1506 |
+| modulator | ss_cold_passives_low | mu_bridge 0.31623, charge_60_pc -2.0832, charge_120_pc 4.5044, step_60_mv -159.53, step_120_mv 328.5, int1_gain_v_per_pc 0.07408, edge_charge_fc 70.195, int1_leak 0.02179, int2_gain 0.5001, int2_leak -0.00248, ones_model 27, ones_circuit 27, model_int1_peak_mv 271.4, model_int2_peak_mv 243.6, vg_common_after_reset_v 0.4977, vg_common_at_end_v 0.4964, vg_common_drift_mv -1.21, cpu_seconds 1458 |
+| modulator | ff_hot_passives_high | mu_bridge 0.72477, charge_60_pc -4.0606, charge_120_pc 1.542, step_60_mv -239.7, step_120_mv 87.881, int1_gain_v_per_pc 0.05847, edge_charge_fc 39.02, int1_leak 0.00823, int2_gain 0.4986, int2_leak 0.0015, ones_model 10, ones_circuit 10, model_int1_peak_mv 239.7, model_int2_peak_mv 224.1, vg_common_after_reset_v 0.6025, vg_common_at_end_v 0.6036, vg_common_drift_mv 1.1, cpu_seconds 1438.1 |
 | int2_transfer | ss_hot | ibench -1.9919e-05, iota 8.7512e-06, bench_supply_ua 19.919, ota2_supply_ua 8.7512, latch_tie_na 0.0047672, servo_tie_na -0.03157, int2_gain 0.49894, int2_gain_400mv 0.49889, int2_loss_pct 0.074923, int2_offset_mv 0.0011036, int2_loss_transfer_pct 0.076033, int2_loss_hold_pct -0.0015729, int2_loss_sample_pct 0.00046283, int2_untransferred_pct 0.08009, int2_untransferred_400mv_pct 0.090833, int2_unsettled_pct 0.018349, int2_unsettled_400mv_pct 0.041018, v2_hold_pos_mv 496.11, v2_hold_neg_mv -502.38, output_cm_v 0.80249 |
 | int2_transfer | ff_cold | ibench -1.9657e-05, iota 8.2105e-06, bench_supply_ua 19.657, ota2_supply_ua 8.2105, latch_tie_na 0.0021499, servo_tie_na -0.0027894, int2_gain 0.49924, int2_gain_400mv 0.49906, int2_loss_pct 0.059855, int2_offset_mv 0.0038955, int2_loss_transfer_pct 0.059252, int2_loss_hold_pct -0.0006996, int2_loss_sample_pct 0.0013031, int2_untransferred_pct 0.063735, int2_untransferred_400mv_pct 0.06287, int2_unsettled_pct 0.03245, int2_unsettled_400mv_pct 0.0011115, v2_hold_pos_mv 496.9, v2_hold_neg_mv -502.04, output_cm_v 0.81422 |
 | int2_transfer | ss_cold_passives_low | ibench -2.0166e-05, iota 8.0707e-06, bench_supply_ua 20.166, ota2_supply_ua 8.0707, latch_tie_na 0.0019201, servo_tie_na -0.0029299, int2_gain 0.49925, int2_gain_400mv 0.49925, int2_loss_pct 0.052538, int2_offset_mv 0.00086594, int2_loss_transfer_pct 0.054272, int2_loss_hold_pct -0.00070266, int2_loss_sample_pct -0.0010315, int2_untransferred_pct 0.053733, int2_untransferred_400mv_pct 0.055371, int2_unsettled_pct 0.0033221, int2_unsettled_400mv_pct 0.0066475, v2_hold_pos_mv 497.16, v2_hold_neg_mv -501.78, output_cm_v 0.8055 |

@@ -75,3 +75,7 @@ At ff_hot the ota2_cmloop operating point left the comparator's NOR latch and th
 ## Supply-rejection deck too slow once the leaves were drawn
 
 With the leaves extracted the two-copy psr deck took 35 processor minutes a corner at tt, which would have made the psr rows alone larger than the CI budget. The drive's four flip-flops and their clock were two thirds of the cost: a scratch run without hwp_drive took a quarter of the time. hwp_drive now retimes with two flip-flops with both outputs (the two sides of a pair leave one slave latch). The deck runs at reltol 3e-4 with trtol 20, which moved the two-copy shift by 0.0001 degrees against reltol 1e-4, and the core and the drive are simulated apart, the drive for four windows only; at tt and the worst timing that reads 0.1769 degrees against 0.1641 for two full copies with a slightly different Miller network.
+
+## Synthesised control stopped on a coarser time step
+
+To cut processor time, the modulator and supply decks were tried with a 4 ns step ceiling in place of 2 ns (signoff sim at tt, commit 90e4e32). The modulator read the same ones count, margins and fitted parameters in 23 % fewer time points and keeps the 4 ns ceiling. In the supply deck, where the control runs as Yosys-synthesised kit cells on transistors, LATCH rose five times and then stopped at 8.7 us, and RST never fell; the same deck ran with 2 ns and with no ceiling at all (75.2 uA). The cause is not found. A result that follows the step size points at a race in the synthesised netlist, whose CLK and 500 kHz clock nets have no clock tree, and the logic's timing is not checked yet (the OpenROAD flow rows are pending). The supply deck keeps its 2 ns ceiling.
