@@ -11,7 +11,8 @@ import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from benches.modulator import CYCLES, PERIOD, STEP, references, release  # noqa: E402
+from benches.modulator import CYCLES, references  # noqa: E402
+from benches.spicerun import PERIOD, STEP, release  # noqa: E402
 from model import rawfile  # noqa: E402
 
 
