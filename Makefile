@@ -56,7 +56,7 @@ clean:
 
 # every ripple timing of the psr bench at each corner and in the mismatch samples at tt; too long for CI
 # It records the results in doc/psr_sweep.md and the worst timings, which CI runs, in benches/psr/worst.csv.
-# PSR_JOBS sets the simulations that each of its two corner runs keeps going at once.
+# PSR_JOBS sets how many decks each psr bench run keeps going at once; two bench runs go at once.
 PSR_JOBS ?= 4
 psr-sweep: all
 	rm -rf build/psr-sweep
