@@ -86,17 +86,18 @@ def waves(used, retimed):
     return [spicerun.logic_wave(high, count, late) for high in (drive, reference)]
 
 
-def rails(ripple, dummy=False):
-    """Supply lines of a run: the copy's rails, clean, rippled by (delay, ground phase), or clean beside a dummy load."""
-    delay, phase = ripple if ripple else (0.0, 1)
-    level = 0 if ripple is None or dummy else 1
-    start = RIPPLE_START + delay
+def rails(ripple, level=1, dummy=False):
+    """Supply lines of a run: the copy's rails, clean (None) or rippled by (delay, ground phase) at level times the
+    specification's amplitude, or, with dummy, beside a dummy load that takes the full ripple."""
     lines = ["vsupply_clean source_clean 0 {vdd}", "rsupply_clean source_clean vdd_clean 0.5",
-             "vground_clean vss_clean 0 0",
-             # 100 mV peak to peak on VDD and 50 mV on ground, square at 20 MHz with 1 ns edges
-             "vsupply source 0 {vdd}", "rsupply source ripple_node 0.5",
-             f"vripple vdd_copy ripple_node pulse({-0.05 * level} {0.05 * level} {start:.10e} 1n 1n 24n 50n)",
-             f"vground vss_copy 0 pulse({-0.025 * level * phase} {0.025 * level * phase} {start:.10e} 1n 1n 24n 50n)"]
+             "vground_clean vss_clean 0 0", "vsupply source 0 {vdd}", "rsupply source ripple_node 0.5"]
+    if ripple is None:
+        return lines + ["vripple vdd_copy ripple_node 0", "vground vss_copy 0 0"]
+    delay, phase = ripple
+    start = RIPPLE_START + delay
+    # 100 mV peak to peak on VDD and 50 mV on ground, square at 20 MHz with 1 ns edges
+    lines += [f"vripple vdd_copy ripple_node pulse({-0.05 * level} {0.05 * level} {start:.10e} 1n 1n 24n 50n)",
+              f"vground vss_copy 0 pulse({-0.025 * level * phase} {0.025 * level * phase} {start:.10e} 1n 1n 24n 50n)"]
     if dummy:
         lines += [f"vdummy dummy_source 0 pulse(-0.05 0.05 {start:.10e} 1n 1n 24n 50n)",
                   "rdummy dummy_source dummy 1k", "cdummy dummy 0 1p"]
@@ -121,7 +122,9 @@ def core_body(folder, name, used, ripple, dummy=False):
              "xchopp chopb vss_clean vss_clean vdd_clean vdd_clean chopp sky130_fd_sc_hd__inv_8",
              "xchopn chop vss_clean vss_clean vdd_clean vdd_clean chopn sky130_fd_sc_hd__inv_8",
              "xcopy vdd_copy vss_copy vdd_clean vss_clean drvp drvn chopp chopn rst v1p v1n psr_copy"]
-    lines += rails(ripple, dummy)
+    # The clean run has no ripple sources: even at zero amplitude they set a breakpoint at each edge, which cost it
+    # two thirds of its time points. The null run bounds what the rippled run's other time steps move.
+    lines += rails(ripple, 0 if dummy else 1, dummy)
     end = (RESET_EDGE + 12 * len(used) + 3) * STEP
     lines += [".save v(v1p) v(v1n)", ".control", "set num_threads=1", f"tran 1n {end:.10e} 0 5n",
               f"write {name}.raw", "rusage time", ".endc"]
@@ -146,7 +149,9 @@ def drive_body(folder, name, ripple):
              "xload_ota2 iota2 iota2 vdd_clean vdd_clean sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58",
              # the chopper's gate load on the reference lines
              "cchop_p chopp vss_copy 150f", "cchop_n chopn vss_copy 150f"]
-    lines += rails(ripple)
+    # The clean drive run keeps the ripple's sources at zero amplitude, for time steps like the rippled run's: without
+    # them the drive's share at tt moved by 0.0014 degrees, and the drive has no null run.
+    lines += rails(ripple) if ripple else rails((0.0, 1), level=0)
     end = (RESET_EDGE + 12 * len(DRIVE_WINDOWS) + 3) * STEP
     lines += [".save v(drvp) v(chopp) v(vss_copy) i(vcurrent_p) i(vcurrent_n)", ".control", "set num_threads=1",
               f"tran 1n {end:.10e} 0 5n", f"write {name}.raw", "rusage time", ".endc"]

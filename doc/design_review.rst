@@ -128,8 +128,10 @@ the changed plan.
    * - C5
      - At ff_hot the ota2_cmloop operating point left the comparator's latch and BS buffer metastable.
      - minor
-     - A 1 GH inductor ties BS to VSS at DC in ota2_loop and ota2_cmloop; the op-amp benches have no latch.
-     - ota2_loop and ota2_cmloop print bench_supply_ua and the latch levels at every corner.
+     - A 1 GH inductor ties BS to VSS at DC in ota2_loop and ota2_cmloop; the op-amp benches have no latch. The
+       modulator and supply decks hold the same latch with BS low by an .ic in their operating points.
+     - ota2_loop and ota2_cmloop print bench_supply_ua and the latch levels at every corner; the modulator and
+       supply decks' logs print the operating point, with bs_raw at 0 V and bs_rawb at VDD.
    * - C6
      - opamp_pm had 3.5 degrees and int1_zin 9 % of margin on the schematic, before the drawn core's loads.
      - major

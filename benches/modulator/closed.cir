@@ -2,10 +2,15 @@
 xtop vdd vss clk drv chop phi1 phi2 latch rst bs hwp_top
 rloop bs bs_logic 1
 
+* comparator's set-reset latch held with BS low in the operating point
+* LATCH is low there, so the latch only holds, and the operating point otherwise leaves it at its metastable
+* point; the control ignores BS until the first window's decision.
+.ic v(xtop.bs_raw)=0 v(xtop.bs_rawb)={vdd}
+
 .save v(xtop.v1p) v(xtop.v1n) v(xtop.op) v(xtop.on) v(xtop.vgp) v(xtop.vgn) v(rst) v(bsr) v(drv) v(vdd)
-* A 4 ns step ceiling took 83k time points at tt, against 108k at 2 ns and 159k with none.
+* A 6 ns step ceiling took 74.6k time points at tt, against 82.6k at 4 ns, 108k at 2 ns and 159k with none.
 .control
 set num_threads=1
-tran 1n 108u 0 4n
+tran 1n 108u 0 6n
 write closed.raw
 .endc

@@ -10,11 +10,15 @@ vlogic vdd vdd_logic 0
 xlogic clk reset_n enable mode bs drv chop phi1 phi2 latch rst bsr vdd_logic vss hwp_control_cells
 xtop vdd vss clk drv chop phi1 phi2 latch rst bs hwp_top
 
+* comparator's set-reset latch held with BS low in the operating point
+* LATCH is low there, so the latch only holds, and the operating point otherwise leaves it at its metastable
+* point; the control ignores BS until the first window's decision.
+.ic v(xtop.bs_raw)=0 v(xtop.bs_rawb)={vdd}
+
 .save v(rst) v(drv) v(xtop.chopp) v(latch) v(vdd) i(vsupply) i(vlogic)
-* The synthesised control stopped after five drive cycles on a 4 ns step ceiling (LATCH stuck, RST never fell),
-* and ran with 2 ns and with none; see the design failures.
+* A 4 ns step ceiling took 21.8k time points at tt, against 28.3k at 2 ns with trtol 20; see the design failures.
 .control
 set num_threads=1
-tran 1n 41u 0 2n
+tran 1n 41u 0 4n
 write cells.raw
 .endc

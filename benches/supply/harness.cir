@@ -1,6 +1,6 @@
 .param tstep=166.6667n
-* trtol 20 loosens the truncation-error step control, for processor time
-.options klu trtol=20
+* The default truncation-error control: with trtol 20 the control as transistors stopped on a 4 ns step ceiling.
+.options klu
 
 * supply of the IP, measured
 vsupply vdd_source 0 {vdd}
