@@ -78,12 +78,12 @@ With the leaves extracted the two-copy psr deck took 35 processor minutes a corn
 
 ## Synthesised control stopped on a coarser time step
 
-To cut processor time, the modulator and supply decks were tried with a 4 ns step ceiling in place of 2 ns (signoff sim at tt, commit 90e4e32). The modulator read the same ones count, margins and fitted parameters in 23 % fewer time points and took the 4 ns ceiling (6 ns since, see Sign-off over its processor budget). In the supply deck, where the control runs as Yosys-synthesised kit cells on transistors, LATCH rose five times and then stopped at 8.7 us, and RST never fell; the same deck ran with 2 ns and with no ceiling at all (75.2 uA). The deck ran with trtol 20, which loosens ngspice's truncation-error control twentyfold. At 4d6f5fb the same deck on a 4 ns ceiling stopped again in the same way with trtol 20 (LATCH rose five times, the last at 8.7 us) and ran with the default trtol (21 LATCH pulses, RST released at 24.4 us, 75.05 uA), both in `signoff sim` runs at tt. The stop therefore followed the loosened step control, not the logic; which flip-flop it upset was not traced. The supply deck now runs on a 4 ns ceiling with the default trtol. The logic's own timing, whose CLK and 500 kHz clock nets have no clock tree, is not checked yet (the OpenROAD flow rows are pending).
+To cut processor time, the modulator and supply decks were tried with a 4 ns step ceiling in place of 2 ns (signoff sim at tt, commit 90e4e32). The modulator read the same ones count, margins and fitted parameters in 23 % fewer time points and took the 4 ns ceiling (8 ns since, see Sign-off over its processor budget). In the supply deck, where the control runs as Yosys-synthesised kit cells on transistors, LATCH rose five times and then stopped at 8.7 us, and RST never fell; the same deck ran with 2 ns and with no ceiling at all (75.2 uA). The deck ran with trtol 20, which loosens ngspice's truncation-error control twentyfold. At 4d6f5fb the same deck on a 4 ns ceiling stopped again in the same way with trtol 20 (LATCH rose five times, the last at 8.7 us) and ran with the default trtol (21 LATCH pulses, RST released at 24.4 us, 75.05 uA), both in `signoff sim` runs at tt. The stop therefore followed the loosened step control, not the logic; which flip-flop it upset was not traced. The supply deck now runs on a 4 ns ceiling with the default trtol. The logic's own timing, whose CLK and 500 kHz clock nets have no clock tree, is not checked yet (the OpenROAD flow rows are pending).
 
 ## Sign-off over its processor budget
 
 A second sign-off run of .ci/run on a clean clone of 361bb2f took 212 processor minutes against the plan's 200 (psr 86, modulator 75, supply 34), where the same benches had taken 172 at 85b4763. This machine's processor time for the same decks varies by about a fifth between runs, so the benches needed a margin. The time points of that run's raw files showed where it went; the trials below are `signoff sim` runs at tt on 4d6f5fb with the change named.
 
 - The psr bench's clean core run kept the ripple sources at zero amplitude, and ngspice still set a breakpoint at each of their edges, every 25 ns: 26.0k time points at tt where 11.2k do. The clean run now has no ripple sources. At tt and the worst timing the core's shift moved from 0.17467 to 0.17475 degrees and the null, which now also bounds the rippled run's different time steps, reads 0.00019 (signoff sim). The drive's clean run keeps its zero-amplitude sources: without them the drive's share moved by 0.0014 degrees, and the drive has no null run.
-- The modulator deck spends about 33 time points at each CLK edge, where the clock buffer and hwp_drive's flip-flops switch; neither trtol 7 in place of 20 nor itl4 40 changed the count, a CLK made smooth by a tanh source moved the fitted steps by 28 % and was dropped, and with a 1 ns delay in the logic's input bridge the run had not ended after 20 minutes, where it had taken about 16 without, and was stopped. A 6 ns step ceiling in place of 4 ns took 74.6k time points against 82.6k with the same ones count, margins and fit at tt, and 8 ns took 70.9k; the deck keeps 6 ns.
+- The modulator deck spends about 33 time points at each CLK edge, where the clock buffer and hwp_drive's flip-flops switch; neither trtol 7 in place of 20 nor itl4 40 changed the count, a CLK made smooth by a tanh source moved the fitted steps by 28 % and was dropped, and with a 1 ns delay in the logic's input bridge the run had not ended after 20 minutes, where it had taken about 16 without, and was stopped. A 6 ns step ceiling in place of 4 ns took 74.6k time points against 82.6k, and 8 ns took 70.9k and 7 % less processor time than 4 ns in runs made side by side, with the same ones count and margins and fitted parameters within 0.0001 at tt. The deck now runs on 8 ns, and it ends at 105.5 us, 0.4 us after the last instant that the bench reads, in place of 108 us.
 - The supply deck was held to a 2 ns step ceiling by the stop in Synthesised control stopped on a coarser time step; with the default trtol it runs on 4 ns in 21.8k time points against 28.3k, and reads 75.05 uA against 75.14.
