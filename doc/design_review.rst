@@ -152,7 +152,7 @@ the changed plan.
      - CI runs the worst timing of the last sweep at each corner and in each sample; make psr-sweep runs every timing
        and records its results.
      - make psr-sweep (Supply-rejection sweep, benches/psr/worst.csv); .ci/run prints each bench's processor time:
-       172 processor minutes in all, psr 71, in its run on a clean clone of 85b4763.
+       161 processor minutes in all, psr 62, in its run on a clean clone of ddcc9fd.
    * - R11
      - RST rails the op-amp, so the state after RST depends on what came before.
      - major

@@ -31,7 +31,7 @@ The drawn core (made by doc/plots/plot_layout.py from build/layout/hwp_core.gds)
 
 ## Results
 
-The figures below are from the sign-off run of .ci/run on a clean clone of commit 85b4763 (hacwienphase SIGNOFF OPEN with every open item in signoff/pending, hacwienphase_core SIGNOFF PASS). "Extracted leaves" means that the bench simulated the drawn leaves it holds (of hwp_bridge, hwp_opamp, hwp_chopper, hwp_cint and hwp_bias) from their extraction, with capacitance only, and every other block and kit cell from its schematic; signoff reports such a row as met on the schematic, because part of the deck is schematic. "Assembled core" means the extraction of the whole drawn hwp_core. The modulator and psr rows are taken at tt, ss_cold and ff_hot, psr_mismatch in five mismatch samples at tt.
+The figures below are from the sign-off run of .ci/run on a clean clone of commit ddcc9fd (hacwienphase SIGNOFF OPEN with every open item in signoff/pending, hacwienphase_core SIGNOFF PASS). "Extracted leaves" means that the bench simulated the drawn leaves it holds (of hwp_bridge, hwp_opamp, hwp_chopper, hwp_cint and hwp_bias) from their extraction, with capacitance only, and every other block and kit cell from its schematic; signoff reports such a row as met on the schematic, because part of the deck is schematic. "Assembled core" means the extraction of the whole drawn hwp_core. The modulator and psr rows are taken at tt, ss_cold and ff_hot, psr_mismatch in five mismatch samples at tt.
 
 | Row | Limit | Worst | Where | Range | Simulated on | Status |
 |---|---|---|---|---|---|---|
@@ -44,19 +44,19 @@ The figures below are from the sign-off run of .ci/run on a clean clone of commi
 | ota2_cm_pm | at least 45 deg | 70.64 deg | ss_cold | 70.64 to 74.11 | schematic OTA2, int2 and comparator, extracted bias | met |
 | bias_start | at most 20 us | 0 us | all | 0 | extracted leaf | met |
 | modulator_typical | at most 2 | 1 (18 ones against the model's 19) | tt | tt only | extracted leaves | met |
-| modulator_ones | at most 2 | 1 | tt | 1, 0 (12 of 12), 0 (24 of 24) | extracted leaves | met |
-| modulator_int1_clip | at least 0 mV | 415.1 mV | ss_cold | 415.1 to 515.8 | extracted leaves | met |
-| modulator_int2_clip | at least 0 mV | 369.4 mV | ss_cold | 369.4 to 531.2 | extracted leaves | met |
+| modulator_ones | at most 2 | 1 | tt, ss_cold | 1, 1 (12 against 13), 0 (24 of 24) | extracted leaves | met |
+| modulator_int1_clip | at least 0 mV | 415.1 mV | ss_cold | 415.1 to 516.0 | extracted leaves | met |
+| modulator_int2_clip | at least 0 mV | 369.3 mV | ss_cold | 369.3 to 531.7 | extracted leaves | met |
 | psr | at most 0.02 deg | 0.287 deg | ss_cold | 0.134 to 0.287 | extracted leaves | not met, pending |
 | psr_mismatch | at most 0.02 deg | 0.192 deg | tt, sample 1 | 0.171 to 0.192 | extracted leaves | not met, pending |
-| supply_current | at most 80 uA | 75.14 uA (logic 1.62) | tt | tt only | extracted leaves, logic as kit cells | met |
+| supply_current | at most 80 uA | 75.05 uA (logic 1.58) | tt | tt only | extracted leaves, logic as kit cells | met |
 | opamp_gbw, core | at least 8 MHz | 9.12 MHz | ss_cold | 9.12 to 19.55 | assembled core | met |
 | opamp_pm, core | at least 55 deg | 57.96 deg | ff_hot | 57.96 to 68.14 | assembled core | met |
 | int1_zin, core | at most 1 % | 0.950 % | ss_cold | 0.652 to 0.950 | assembled core | met |
 | int1_settling, core | at most 1 mV | 0.060 mV | ff_hot | 0.008 to 0.060 | assembled core | met |
 | int1_reset, core | at most 0.2 fC | 0.056 fC | ss_cold | 0.005 to 0.056 | assembled core | met |
 
-The resolution, inaccuracy and FoM rows, the decimator and the logic's rows are not built and stand in signoff/pending. The assembled core passes DRC and LVS, and both planted faults (a Miller capacitor drawn too small, a bridge segment on the wrong node) were caught in the same run. The run took 172 processor minutes and 64 minutes of wall time with four benches at a time on 8 cores: psr 71, modulator 55, supply 32, the core configuration 10 and the AC benches 1.
+The resolution, inaccuracy and FoM rows, the decimator and the logic's rows are not built and stand in signoff/pending. The assembled core passes DRC and LVS, and both planted faults (a Miller capacitor drawn too small, a bridge segment on the wrong node) were caught in the same run. The run took 161 processor minutes and 60 minutes of wall time with four benches at a time on 8 cores: psr 62, modulator 56, supply 28, the core configuration 11.5 and the AC benches 0.5.
 
 ![Modulator at tt](doc/plots/modulator_tt.png)
 

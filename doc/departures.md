@@ -19,4 +19,4 @@ The circuit follows the architecture as fixed by its design reviews, with the de
 | Logic's share of supply current | a second supply run with the logic in d_cosim | the logic's own supply branch in the same run | one run in place of two |
 | Core input impedance | Zin with the chopper held | in the assembled core the bridge stays on the virtual grounds, in parallel with the integrator | the bridge is inside the drawn core; at about 85 kOhm a side at 500 kHz it lowers the figure by about 0.6 % of itself |
 | Bridge parasitics | simulated with the bridge's extraction | the res_generic_po model and Magic's extraction give the poly bodies no capacitance to the substrate | a kit limit: 17 fF of area and up to 17 fF of fringe a segment are missing, which a scratch AC run put at about -2 degrees of bridge phase at tt and 2.4 % more phase span over -40 to 125 C; the phase offset is calibrated out with the rest |
-| Processor time a run | modulator 3 to 10 minutes, supply 5 to 15, psr under 10 a deck | modulator about 18 minutes a corner on a 4 ns step ceiling, supply 32 minutes, psr 7 to 11 minutes a corner or sample for all its decks (sign-off run of .ci/run on a clean clone of 85b4763) | the decks carry the drawn leaves' extraction, the supply deck the logic as transistors; the totals stay within the plan's budget: psr 71 of 80 minutes, modulator 55 of 60, supply 32 of 35, 172 of 200 in all; a second run of the same benches on a clean clone of 361bb2f took 212 minutes (psr 86, modulator 75, supply 34), so the margin does not cover this machine's spread |
+| Processor time a run | modulator 3 to 10 minutes, supply 5 to 15, psr under 10 a deck | modulator about 19 minutes a corner on an 8 ns step ceiling, supply 28 minutes, psr 6 to 10.5 minutes a corner or sample for all its decks (sign-off run of .ci/run on a clean clone of ddcc9fd) | the decks carry the drawn leaves' extraction, the supply deck the logic as transistors; the totals stay within the plan's budget: psr 62 of 80 minutes, modulator 56 of 60, supply 28 of 35, 161 of 200 in all. Two runs of the same benches at 85b4763 and 361bb2f had taken 172 and 212 minutes before the decks were cut (Design failures, Sign-off over its processor budget) |
