@@ -1,5 +1,5 @@
 .param tstep=166.6667n
-* trtol 20 loosens the truncation-error step control, for processor time
+* trtol 20 loosens the truncation-error step control; at tt the default left the time points unchanged (design failures)
 .options klu trtol=20
 
 * supply
