@@ -85,7 +85,7 @@ To cut processor time, the modulator and supply decks were tried with a 4 ns ste
 A second sign-off run of .ci/run on a clean clone of 361bb2f took 212 processor minutes against the plan's 200 (psr 86, modulator 75, supply 34), where the same benches had taken 172 at 85b4763. This machine's processor time for the same decks varies by about a fifth between runs, so the benches needed a margin. The time points of that run's raw files showed where it went; the trials below are `signoff sim` runs at tt on 4d6f5fb with the change named.
 
 - The psr bench's clean core run kept the ripple sources at zero amplitude, and ngspice still set a breakpoint at each of their edges, every 25 ns: 26.0k time points at tt where 11.2k do. The clean run now has no ripple sources. At tt and the worst timing the core's shift moved from 0.17467 to 0.17475 degrees and the null, which now also bounds the rippled run's different time steps, reads 0.00019 (signoff sim). The drive's clean run keeps its zero-amplitude sources: without them the drive's share moved by 0.0014 degrees, and the drive has no null run.
-- The modulator deck spends about 33 time points at each CLK edge, where the clock buffer and hwp_drive's flip-flops switch; neither trtol 7 in place of 20 nor itl4 40 changed the count, a CLK made smooth by a tanh source moved the fitted steps by 28 % and was dropped, and with a 1 ns delay in the logic's input bridge the run had not ended after 20 minutes, where it had taken about 16 without, and was stopped. A 6 ns step ceiling in place of 4 ns took 74.6k time points against 82.6k, and 8 ns took 70.9k and 7 % less processor time than 4 ns in runs made side by side, with the same ones count and margins and fitted parameters within 0.0001 at tt. The deck now runs on 8 ns, and it ends at 105.5 us, 0.4 us after the last instant that the bench reads, in place of 108 us. With one window fewer the fit's int1 leak at tt reads 0.0058 a cycle against 0.0064, and the int1 margin 480.5 mV against 476.5, as the last 2.5 us no longer count.
+- The modulator deck spends about 33 time points at each CLK edge, where the clock buffer and hwp_drive's flip-flops switch; neither trtol 7 in place of 20 nor itl4 40 changed the count, a CLK made smooth by a tanh source moved the fitted steps by 28 % and was dropped, and with a 1 ns delay in the logic's input bridge the run had not ended after 20 minutes, where it had taken about 16 without, and was stopped. A 6 ns step ceiling in place of 4 ns took 74.6k time points against 82.6k, and 8 ns took 70.9k and 7 % less processor time than 4 ns in runs made side by side, with the same ones count at tt, margins within 0.3 mV, fitted steps within 0.02 mV and leaks within 0.0001 a cycle. The deck now runs on 8 ns, and it ends at 105.5 us, 0.4 us after the last instant that the bench reads, in place of 108 us. With one window fewer the fit's int1 leak at tt reads 0.0058 a cycle against 0.0064, and the int1 margin 480.5 mV against 476.5, as the last 2.5 us no longer count.
 - The supply deck was held to a 2 ns step ceiling by the stop in Synthesised control stopped on a coarser time step; with the default trtol it runs on 4 ns in 21.8k time points against 28.3k, and reads 75.05 uA against 75.14.
 
 The sign-off run on a clean clone of 615df72 (psr and supply cut, modulator on 6 ns) took 166 processor minutes: psr 60, modulator 61, supply 29, the core configuration 12. The run on a clean clone of ddcc9fd (modulator on 8 ns, ending at 105.5 us) took 161: psr 62, modulator 56, supply 28, the core configuration 11.5. At tt that run's modulator deck took 1131 processor seconds, against 874 to 977 s for the 8 ns deck over 108 us in the trials around noon: the margin of about 40 minutes is for that spread. At ss_cold the model now counts 13 ones against the circuit's 12, an error of 1 of the 2 allowed, where the fit of the 4 ns, 108 us run at 85b4763 gave 12.
