@@ -7,24 +7,40 @@ PYTHON ?= python3
 # Yosys's abc hangs where TMPDIR is long.
 export TMPDIR = /tmp
 
-.PHONY: all layout test signoff clean psr-sweep crossed-corners int2-transfer
+.PHONY: all layout test signoff clean psr-sweep crossed-corners int2-transfer temperature-map
 
-all: build/cosim/hwp_control build/synth/hwp_control.spice build/core/hwp_core.spice layout
+all: build/cosim/hwp_control build/logic/hwp_control_bench build/logic/hwp_control_reset \
+  build/synth/hwp_control.spice build/synth/hwp_control_decks.spice build/core/hwp_core.spice layout
+
+CONTROL = rtl/hwp_decimator.sv rtl/hwp_control.sv
 
 # control logic for d_cosim
-build/cosim/hwp_control: benches/cosim/hwp_control_cosim.sv rtl/hwp_control.sv
+build/cosim/hwp_control: benches/cosim/hwp_control_cosim.sv $(CONTROL)
+	mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+# logic bench and reset test in Icarus
+build/logic/hwp_control_bench build/logic/hwp_control_reset: build/logic/%: benches/logic/%.sv $(CONTROL)
 	mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
 
 # control logic as kit cells
-build/synth/hwp_control.json: rtl/hwp_control.sv
-	mkdir -p $(@D)
-	yosys -q -l build/synth/yosys.log -p "read_slang $<; synth -top hwp_control -flatten; \
-	  dfflibmap -liberty $(KIT_LIBERTY) -dont_use *lpflow*; abc -liberty $(KIT_LIBERTY) -dont_use *lpflow*; \
-	  opt_clean -purge; hilomap -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; \
-	  stat -liberty $(KIT_LIBERTY); write_json $@; write_verilog -noattr build/synth/hwp_control.v"
+# The whole-circuit decks start from the DC operating point with RST held, so their copy of the logic waits four
+# drive cycles after power-up in place of ten: the drive's three and one before them.
+SYNTHESIS = yosys -q -l $(basename $@).log -p "read_slang $(1) $(CONTROL); synth -top hwp_control -flatten; \
+  dfflibmap -liberty $(KIT_LIBERTY) -dont_use *lpflow*; abc -liberty $(KIT_LIBERTY) -dont_use *lpflow*; \
+  opt_clean -purge; hilomap -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; \
+  stat -liberty $(KIT_LIBERTY); write_json $@; write_verilog -noattr $(basename $@).v"
 
-build/synth/hwp_control.spice: build/synth/hwp_control.json rtl/spice_netlist.py
+build/synth/hwp_control.json: $(CONTROL)
+	mkdir -p $(@D)
+	$(call SYNTHESIS,)
+
+build/synth/hwp_control_decks.json: $(CONTROL)
+	mkdir -p $(@D)
+	$(call SYNTHESIS,-G WAIT_CYCLES=4)
+
+build/synth/%.spice: build/synth/%.json rtl/spice_netlist.py
 	$(PYTHON) rtl/spice_netlist.py $< $(KIT_SPICE) $@
 
 # drawn leaves and the core, each written only when clean in Magic's full rules
@@ -90,3 +106,15 @@ crossed-corners: all
 	$(PYTHON) benches/crossed/table.py benches/crossed/hacwienphase_crossed.toml build/crossed/name.txt \
 	  build/crossed/blocks.log build/crossed/modulator.log > build/crossed/table.md || status=1; \
 	cat build/crossed/table.md; exit $$status
+
+# the fixed third-order map from the decimated result to temperature, fitted over the three corners
+# It writes model/temperature_map.csv, which is committed, from the inaccuracy bench's noise-free conversions.
+temperature-map: all
+	rm -rf build/temperature-map
+	HWP_MAP_POINTS=1 signoff sim signoff/hacwienphase.toml inaccuracy --corner tt,ss_cold,ff_hot --samples 0 \
+	  --out build/temperature-map -j 3 > build/temperature-map.log
+	cat build/temperature-map/spec/inaccuracy/*/command.log > build/temperature-map/points.log
+	$(PYTHON) model/fit_map.py build/temperature-map/points.log \
+	  "make temperature-map at commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with uncommitted changes')" \
+	  > build/temperature_map.csv
+	mv build/temperature_map.csv model/temperature_map.csv

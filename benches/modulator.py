@@ -6,7 +6,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import spicerun  # noqa: E402
-from model import bridge, modulator, rawfile  # noqa: E402
+from model import modulator, rawfile, sensor  # noqa: E402
 
 STEP = spicerun.STEP
 PERIOD = spicerun.PERIOD
@@ -63,32 +63,32 @@ def main():
     folder, vdd = Path(signoff["dir"]), float(signoff["vdd"])
     spicerun.link_logic(folder)
 
-    # bridge at this corner, then the whole circuit
-    charges = spicerun.bridge_charges(folder, vdd)
+    # the model from block runs at this corner, then the whole circuit
+    temperature = float(signoff["temp"])
+    corner = spicerun.model_corner(folder, vdd, temperature, temperatures=(temperature,), noise=False)
+    parameters = sensor.parameters(corner)
+    model = modulator.run(parameters, CYCLES)
     deck = spicerun.write_deck(folder, "closed", ["modulator/harness.cir", "modulator/closed.cir"])
     spicerun.finish(spicerun.start(deck), deck)
     record = rawfile.read(folder / "closed.raw")
 
-    # model parameters
-    # The steps and leaks are fitted to this run; a separate open-loop run of the whole circuit cost a third of the
-    # bench's processor time. The model's ones count still has to follow from its own comparator decisions.
-    parameters = integrator_fit(record, vdd)
-    steps = {2: parameters.step_60, 4: parameters.step_120}
-    gain, edge_charge = modulator.fit_integrator(charges, steps)
-    model = modulator.run(parameters, CYCLES)
+    # the same parameters fitted to the closed-loop run, for comparison only
+    fitted = integrator_fit(record, vdd)
 
     # whole circuit
     bits, margins, common = closed_loop(record, vdd)
-    print(f"mu_bridge = {bridge.balance(charges):.5f}")
-    print(f"charge_60_pc = {charges[2] * 1e12:.5f}")
-    print(f"charge_120_pc = {charges[4] * 1e12:.5f}")
-    print(f"step_60_mv = {steps[2] * 1e3:.3f}")
-    print(f"step_120_mv = {steps[4] * 1e3:.3f}")
-    print(f"int1_gain_v_per_pc = {gain * 1e-12:.5f}")
-    print(f"edge_charge_fc = {edge_charge * 1e15:.3f}")
-    print(f"int1_leak = {parameters.int1_leak:.5f}")
-    print(f"int2_gain = {parameters.int2_gain:.4f}")
-    print(f"int2_leak = {parameters.int2_leak:.5f}")
+    print(f"balance_model = {sensor.balance(corner):.5f}")
+    print(f"step_60_mv = {parameters.step_60 * 1e3:.3f}")
+    print(f"step_120_mv = {parameters.step_120 * 1e3:.3f}")
+    print(f"fitted_step_60_mv = {fitted.step_60 * 1e3:.3f}")
+    print(f"fitted_step_120_mv = {fitted.step_120 * 1e3:.3f}")
+    print(f"edge_60_fc = {corner.edge[0] * 1e15:.2f}")
+    print(f"edge_120_fc = {corner.edge[1] * 1e15:.2f}")
+    print(f"first_window_mv = {parameters.first_window * 1e3:.3f}")
+    print(f"fitted_int1_leak = {fitted.int1_leak:.5f}")
+    print(f"fitted_int2_gain = {fitted.int2_gain:.4f}")
+    print(f"fitted_int2_leak = {fitted.int2_leak:.5f}")
+    print(f"comparator_offset_mv = {parameters.comparator_offset * 1e3:.3f}")
     print(f"ones_model = {model.bits.sum()}")
     print(f"ones_circuit = {bits.sum()}")
     print(f"ones_error = {abs(int(bits.sum()) - int(model.bits.sum()))}")

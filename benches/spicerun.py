@@ -20,7 +20,7 @@ ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|interrupt
 
 def environment():
     """The sign-off tool's corner, files and folder for a command bench."""
-    names = ("DIR", "HEADER", "NETLIST", "VDD", "CORNER")
+    names = ("DIR", "HEADER", "NETLIST", "VDD", "CORNER", "TEMP")
     missing = [name for name in names if not os.environ.get(f"SIGNOFF_{name}")]
     if missing:
         sys.exit(f"not run by signoff: SIGNOFF_{missing[0]} is unset")
@@ -95,9 +95,9 @@ def run_all(decks, jobs):
 
 
 def print_cpu_time():
-    """Processor time of every ngspice run that this bench started."""
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_seconds = {used.ru_utime + used.ru_stime:.1f}")
+    """Processor time of this bench and of every run that it started."""
+    used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    print(f"cpu_seconds = {sum(usage.ru_utime + usage.ru_stime for usage in used):.1f}")
 
 
 def crossings(time, signal, level, rising):
@@ -137,31 +137,242 @@ def logic_wave(high, count, late=0.0, edge=0.2e-9):
 
 
 def bridge_charges(folder, vdd):
-    """The bridge's demodulated charges at this corner, from a short run of the drive and bridge into ammeters.
+    """The bridge's demodulated charges at this corner into ideal virtual grounds, for the drive's recorded period."""
+    from model import sensor
 
-    The drive runs from the first CLK period, and the charges come from the second-to-last whole cycle.
-    """
-    lines = [".param tstep=166.6667n", ".options klu",
-             "vsupply vdd 0 {vdd}",
-             "vclock clock_source 0 pulse(0 {vdd} 0 0.2n 0.2n {0.5*tstep-0.2n} {tstep})",
-             "xclock clock_source 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_4",
-             "vdrive drv 0 pulse(0 {vdd} {tstep+0.3n} 0.2n 0.2n {6*tstep-0.2n} {12*tstep})",
-             "vreference chop 0 0",
-             "xdrive vdd 0 clk drv chop drvp drvn chopp chopn hwp_drive",
-             "xbridge 0 drvp drvn vgp vgn hwp_bridge",
-             "vcurrent_p vgp vcm_in 0", "vcurrent_n vgn vcm_in 0",
-             "xbias vdd 0 iopamp iota2 vcm_in vcm_out hwp_bias",
-             "xload_opamp iopamp iopamp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58",
-             "xload_ota2 iota2 iota2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58",
-             ".save v(drvp) i(vcurrent_p) i(vcurrent_n)",
-             ".control", "set num_threads=1", "tran 1n 12u 0 2n", "write bridge.raw", "rusage time", ".endc"]
-    body = Path(folder) / "bridge_body.cir"
+    period, sweep = bridge_sweep(folder, vdd, [float(environment()["temp"])])
+    charges = sensor.steady_charges(period, sweep[0])
+    return {2: charges[0], 4: charges[1]}
+
+
+# model parameters from block runs
+TEMPERATURES = (-40, -25, -10, 5, 20, 35, 50, 65, 80, 95, 110, 125)
+VCM_IN = 0.55
+HARMONICS = 1000  # the bridge's transfer up to 500 MHz; the drive's edges hold little beyond
+LOAD_HARMONICS = 16  # odd harmonics 1 to 31 for the integrator's and the bridge's output impedances
+STARTUP_CYCLES = 10
+RESET_CYCLES = 3
+PARKED_CYCLES = 6  # drive cycles before the first window of a conversion that starts with the drive parked
+INTEGRATOR_WINDOWS = 10
+
+
+def clock_lines():
+    return [".param tstep=166.6667n", "vsupply vdd 0 {vdd}",
+            "vclock clock_source 0 pulse(0 {vdd} 0 0.2n 0.2n {0.5*tstep-0.2n} {tstep})",
+            "xclock clock_source 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_4"]
+
+
+def run_body(folder, name, lines, levels=()):
+    body = Path(folder) / f"{name}_body.cir"
     body.write_text("\n".join(lines) + "\n")
-    deck = write_deck(folder, "bridge", [], levels=(), extra=[body])
+    deck = write_deck(folder, name, [], levels=levels, extra=[body])
     finish(start(deck), deck)
-    record = rawfile.read(Path(folder) / "bridge.raw")
+    return deck
+
+
+def drive_period(folder, vdd, record=None, names=("v(drvp)", "v(drvn)")):
+    """One period of hwp_drive's two outputs, loaded by the bridge, from its first whole cycle or a later one.
+
+    record, when given, is a run that already holds the drive at the corner; otherwise a short run of the drive and
+    bridge makes one, from rest. Returns times from 0 to PERIOD, with the rising edge of the first output 20 ns in,
+    and both outputs; the drive's output resistance is in the loaded levels. In a run from rest the bridge's current,
+    and so the drop across that resistance, has not settled: about 1 mV of drop, mostly in phase with the current.
+    """
+    if record is None:
+        lines = clock_lines() + [
+            ".options klu",
+            "vdrive drv 0 pulse(0 {vdd} {tstep+0.3n} 0.2n 0.2n {6*tstep-0.2n} {12*tstep})",
+            "vreference chop 0 0",
+            "xdrive vdd 0 clk drv chop drvp drvn chopp chopn hwp_drive",
+            "xbridge 0 drvp drvn vgp vgn hwp_bridge",
+            "vcurrent_p vgp vcm_in 0", "vcurrent_n vgn vcm_in 0", f"vcm vcm_in 0 {VCM_IN}",
+            ".save v(drvp) v(drvn)",
+            ".control", "set num_threads=1", f"tran 1n {1.2 * PERIOD:.10e}", "write drive.raw", "rusage time", ".endc"]
+        run_body(folder, "drive", lines)
+        record = rawfile.read(Path(folder) / "drive.raw")
+    rises = crossings(record["time"], record[names[0]], vdd / 2, rising=True)
+    rises = rises[rises > 20e-9]
+    if not len(rises) or rises[-1] - 20e-9 + PERIOD > record["time"][-1]:
+        rises = rises[:-1]
+    if not len(rises):
+        sys.exit("the drive's record holds no whole period")
+    start_time = rises[-1] - 20e-9
+    time = np.linspace(0, PERIOD, 2 ** 15 + 1)
+    return (time, *[np.interp(start_time + time, record["time"], record[name]) for name in names])
+
+
+def periodic_pwl(time, values):
+    """One period as a PWL source that repeats it: 5 ns apart, and 50 ps apart within 3 ns of each edge."""
+    edges = [20e-9, 20e-9 + PERIOD / 2]
+    grid = np.union1d(np.arange(0, PERIOD, 5e-9), np.concatenate([edge + np.arange(-3e-9, 3e-9, 50e-12) for edge in edges]))
+    grid = grid[(grid >= 0) & (grid < PERIOD)]
+    points = [f"{t:.10e} {v:.6f}" for t, v in zip(grid, np.interp(grid, time, values))]
+    return f"pwl({' '.join(points)} {PERIOD:.10e} {values[0]:.6f}) r=0"
+
+
+def impedance_sources(prefix, plus, minus):
+    """Half the differential AC test current into each of two nodes, held at VCM_IN for DC by large inductors."""
+    return [f"l{prefix}_p {plus} {prefix}_vcm 1e9", f"l{prefix}_n {minus} {prefix}_vcm 1e9",
+            f"v{prefix}_vcm {prefix}_vcm 0 {VCM_IN}",
+            f"i{prefix}_p 0 {plus} dc 0 ac 0.5", f"i{prefix}_n 0 {minus} dc 0 ac -0.5"]
+
+
+def temperature_loop(body, temperatures):
+    """Control lines that repeat body at each temperature; $t in body is the temperature's index."""
+    lines = []
+    for index, temperature in enumerate(temperatures):
+        lines.append(f"option temp={temperature}")
+        lines += [line.replace("$t", str(index)) for line in body]
+    return lines
+
+
+def bridge_sweep(folder, vdd, temperatures=TEMPERATURES, record=None):
+    """The bridge's transfer admittances from each drive output and its output impedance, at each temperature.
+
+    Returns the drive's period (as drive_period) and, per temperature, the half-circuit transfer admittance from
+    each output to (i_p - i_n)/2 at harmonics 1 to HARMONICS, and the half-circuit output impedance at the odd
+    harmonics 1 to 2 LOAD_HARMONICS - 1.
+    """
+    period = drive_period(folder, vdd, record)
+    lines = ["xbridge_p 0 dp 0 vpp vpn hwp_bridge", "vdrive_p dp 0 dc 0 ac 1",
+             "vcurrent_pp vpp vcm_in 0", "vcurrent_pn vpn vcm_in 0",
+             "xbridge_n 0 0 dn vnp vnn hwp_bridge", "vdrive_n dn 0 dc 0 ac 1",
+             "vcurrent_np vnp vcm_in 0", "vcurrent_nn vnn vcm_in 0", f"vcm vcm_in 0 {VCM_IN}",
+             "xzout 0 0 0 zp zn hwp_bridge"] + impedance_sources("zout", "zp", "zn")
+    body = [f"ac lin {HARMONICS} 500k {HARMONICS * 0.5:.1f}Meg", "write transfer_$t.raw",
+            f"ac lin {LOAD_HARMONICS} 500k {(2 * LOAD_HARMONICS - 1) * 0.5:.1f}Meg", "write zout_$t.raw"]
+    lines += [".save i(vcurrent_pp) i(vcurrent_pn) i(vcurrent_np) i(vcurrent_nn) v(zp) v(zn)", ".control",
+              "set num_threads=1"] + temperature_loop(body, temperatures) + ["rusage time", ".endc"]
+    run_body(folder, "sweep", lines)
+    results = []
+    for index in range(len(temperatures)):
+        transfer = rawfile.read(Path(folder) / f"transfer_{index}.raw")
+        impedance = rawfile.read(Path(folder) / f"zout_{index}.raw")
+        results.append({"temperature": temperatures[index],
+                        "from_plus": (transfer["i(vcurrent_pp)"] - transfer["i(vcurrent_pn)"]) / 2,
+                        "from_minus": (transfer["i(vcurrent_np)"] - transfer["i(vcurrent_nn)"]) / 2,
+                        "z_out": impedance["v(zp)"] - impedance["v(zn)"]})
+    return period, results
+
+
+def bridge_startup(folder, vdd, period, cycles=STARTUP_CYCLES):
+    """The bridge's demodulated charges in each cycle after the drive starts from rest, at the corner's temperature,
+    into ideal virtual grounds."""
+    time, plus, minus = period
+    lines = [f"vdrive_p drvp 0 {periodic_pwl(time, plus)}", f"vdrive_n drvn 0 {periodic_pwl(time, minus)}",
+             "xbridge 0 drvp drvn vgp vgn hwp_bridge",
+             "vcurrent_p vgp vcm_in 0", "vcurrent_n vgn vcm_in 0", f"vcm vcm_in 0 {VCM_IN}",
+             ".save v(drvp) i(vcurrent_p) i(vcurrent_n)", ".control", "set num_threads=1",
+             f"tran 1n {cycles * PERIOD:.10e} 0 4n", "write startup.raw", "rusage time", ".endc"]
+    run_body(folder, "startup", lines)
+    record = rawfile.read(Path(folder) / "startup.raw")
     rises = crossings(record["time"], record["v(drvp)"], vdd / 2, rising=True)
-    if len(rises) < 4:
-        sys.exit("the bridge run drove fewer than four cycles")
+    if len(rises) < cycles:
+        sys.exit(f"the start-up run drove {len(rises)} cycles")
     current = (record["i(vcurrent_p)"] - record["i(vcurrent_n)"]) / 2
-    return bridge.demodulated_charges(record["time"], current, rises[-2], STEP)
+    return [bridge.demodulated_charges(record["time"], current, edge, STEP) for edge in rises[:-1]]
+
+
+def integrator_ac(folder, vdd, temperatures):
+    """The first integrator with its chopper held: half-circuit input impedance at the odd harmonics, and its
+    transimpedance from the differential input current to OUTP - OUTN, at each temperature."""
+    lines = ["vsupply vdd 0 {vdd}",
+             "xbias vdd 0 iopamp iota2 vcm_in vcm_out hwp_bias",
+             "xload_ota2 iota2 iota2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58",
+             "vlogic_high logic_high 0 {vdd}",
+             "xinvert_chopp logic_high 0 0 vdd vdd chopp sky130_fd_sc_hd__inv_1",
+             "xinvert_chopn 0 0 0 vdd vdd chopn sky130_fd_sc_hd__inv_1",
+             "xinvert_rst logic_high 0 0 vdd vdd rst sky130_fd_sc_hd__inv_1",
+             "xinvert_rstb 0 0 0 vdd vdd rstb sky130_fd_sc_hd__inv_1",
+             "xchopper vdd 0 chopp chopn inp inn outp outn c1i c1o c2i c2o hwp_chopper",
+             "xcint vdd 0 c1i c1o c2i c2o inp inn outp outn vcm_in rst rstb hwp_cint",
+             "xopamp vdd 0 inp inn outp outn vcm_out iopamp rst rstb hwp_opamp",
+             # int2's sampling and feed-forward capacitors with their wire
+             "cload_p outp 0 1p", "cload_n outn 0 1p",
+             "lvgp inp vcm_in 1e9", "lvgn inn vcm_in 1e9", "lout outp outn 1e9",
+             "iinp 0 inp dc 0 ac 0.5", "iinn 0 inn dc 0 ac -0.5",
+             ".save v(inp) v(inn) v(outp) v(outn)", ".control", "set num_threads=1"]
+    body = [f"ac lin {LOAD_HARMONICS} 500k {(2 * LOAD_HARMONICS - 1) * 0.5:.1f}Meg", "write integrator_$t.raw"]
+    lines += temperature_loop(body, temperatures) + ["rusage time", ".endc"]
+    run_body(folder, "integrator", lines)
+    results = []
+    for index in range(len(temperatures)):
+        record = rawfile.read(Path(folder) / f"integrator_{index}.raw")
+        results.append({"z_in": record["v(inp)"] - record["v(inn)"],
+                        "transimpedance": record["v(outp)"] - record["v(outn)"]})
+    return results
+
+
+def integrator_steps(folder, vdd, used):
+    """int1's output after each window of the drive, bridge and first integrator, with a fixed reference sequence.
+
+    Three RST cycles with the drive running come first, as the control does; used[k] is 1 where window k + 1 takes
+    the 120 degree reference. Returns v1 = OUTP - OUTN at RST's fall and at each later sampling instant, and the
+    run's record, which holds the drive's outputs.
+    """
+    release = (RESET_CYCLES * 12 + 0.5) * STEP  # the falling CLK edge in step 11, as the control releases RST
+    count = RESET_CYCLES * 12 + 12 * len(used) + 3
+
+    def drive(index):
+        return index >= 1 and cycle_step(index)[1] <= 5
+
+    def reference(index):
+        cycle, step = cycle_step(index)
+        start = 4 if RESET_CYCLES <= cycle < RESET_CYCLES + len(used) and used[cycle - RESET_CYCLES] else 2
+        return index >= 1 and start <= step <= start + 5
+
+    end = release + 12 * len(used) * STEP + 2 * STEP
+    lines = clock_lines() + [
+        ".options klu",
+        f"vdrive drv 0 pwl({logic_wave(drive, count)})", f"vreference chop 0 pwl({logic_wave(reference, count)})",
+        f"vreset rst_source 0 pwl(0 {{vdd}} {release:.10e} {{vdd}} {release + 0.2e-9:.10e} 0)",
+        "xbuffer_rst rst_source 0 0 vdd vdd reset sky130_fd_sc_hd__buf_2",
+        "xinvert_rst reset 0 0 vdd vdd reset_b sky130_fd_sc_hd__inv_2",
+        "xdrive vdd 0 clk drv chop drvp drvn chopp chopn hwp_drive",
+        "xcore vdd 0 drvp drvn chopp chopn reset reset_b vgp vgn vgp vgn v1p v1n vcm_in vcm_out iota2 hwp_core",
+        "xload_ota2 iota2 iota2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+        # int2's sampling and feed-forward capacitors with their wire, and the reset wire
+        "cload_p v1p 0 0.8p", "cload_n v1n 0 0.8p", "cwire_reset reset 0 40f", "cwire_reset_b reset_b 0 40f",
+        ".save v(v1p) v(v1n) v(drvp) v(drvn)", ".control", "set num_threads=1", f"tran 1n {end:.10e} 0 5n",
+        "write steps.raw", "rusage time", ".endc"]
+    run_body(folder, "steps", lines, levels=("hwp_core",))
+    record = rawfile.read(Path(folder) / "steps.raw")
+    moments = release + 12 * STEP * np.arange(len(used) + 1)
+    return np.interp(moments, record["time"], record["v(v1p)"] - record["v(v1n)"]), record
+
+
+def model_corner(folder, vdd, temperature, integrator_run=True, temperatures=TEMPERATURES, noise=True):
+    """The model's parameters at this corner or sample, from its block runs.
+
+    A short drive run and the bridge's and integrator's AC runs come first. With integrator_run, a transient of the
+    drive, bridge and first integrator then gives the edge charges, int1's leak and its reset level, a run of the
+    bridge from rest its start-up, and the comparator run the offset. The integrator's AC runs
+    take every other temperature, and its impedances are interpolated between them.
+    """
+    from model import blocks, modulator, sensor
+
+    temperatures = sorted(set(temperatures) | {temperature})
+    period, sweep = bridge_sweep(folder, vdd, temperatures)
+    taken = sorted(set(temperatures[::2]) | {temperatures[-1], temperature})
+    integrator = integrator_ac(folder, vdd, taken)
+    z_in = sensor.interpolate(taken, [load["z_in"] for load in integrator], temperatures)
+    transimpedance = sensor.interpolate(taken, [load["transimpedance"] for load in integrator], temperatures)
+    charges = np.array([sensor.steady_charges(period, transfer, load) for transfer, load in zip(sweep, z_in)])
+    gains = np.array([sensor.integrator_gain(load) for load in transimpedance])
+    corner = sensor.Corner(np.array(temperatures, float), charges, gains, temperature)
+    if integrator_run:
+        # A sequence at the bridge's balance keeps int1 near zero, as in a conversion. Within such a run a leak
+        # cannot be told from the steps, and none is fitted: the closed-loop runs put it at 0.5 % a window.
+        own = temperatures.index(temperature)
+        used = np.concatenate([[0], modulator.reference_sequence(1 - sensor.balance(corner), INTEGRATOR_WINDOWS - 1)])
+        v1, _ = integrator_steps(folder, vdd, used)
+        corner.edge, corner.first_window = sensor.fit_edge(charges[own], gains[own], v1, used)
+        corner.v1_reset = v1[0]
+        # the charges of the first windows of a conversion from a parked drive, against the steady ones, into a short
+        steady = sensor.steady_charges(period, sweep[own])
+        cycles = bridge_startup(folder, vdd, period)
+        corner.startup = np.array([[charges[2], charges[4]] for charges in cycles[PARKED_CYCLES:]]) - steady
+        corner.comparator_offset = blocks.comparator_offset(folder, vdd).model_offset
+        if noise:
+            corner.noise = blocks.noise(folder, vdd).sigma_window
+    return corner

@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches import spicerun  # noqa: E402
 from model import rawfile  # noqa: E402
 
-WINDOW_CYCLES = 6
+WINDOW_CYCLES = 2
 SKIP_CYCLES = 1
 
 
@@ -31,7 +31,7 @@ def main():
     signoff = spicerun.environment()
     folder, vdd = Path(signoff["dir"]), float(signoff["vdd"])
     spicerun.link_logic(folder)
-    synthesised = spicerun.ROOT / "build" / "synth" / "hwp_control.spice"
+    synthesised = spicerun.ROOT / "build" / "synth" / "hwp_control_decks.spice"
     if not synthesised.is_file():
         sys.exit(f"{synthesised} is missing: run make first")
     deck = spicerun.write_deck(folder, "cells", ["supply/harness.cir", "supply/cells.cir"],

@@ -65,18 +65,27 @@ the changed plan.
    * - R7
      - The bridge's slow pole leaves 119 mK in the first fast-mode result after a one-cycle reset.
      - major
-     - RST lasts three cycles with the drive running; after power-up the control waits ten cycles.
-     - The RTL holds this sequence and every whole-circuit run goes through it. The logic bench that checks the RST
-       length and the model's parked-against-steady comparison are pending.
+     - RST lasts three cycles with the drive running; after power-up the control waits ten cycles. With three
+       cycles the model put the first conversion 4.6 mK off at ss_cold, so six drive cycles now precede a
+       conversion that starts from a parked drive: the drive runs in the wait's last three cycles, and RST lasts six
+       cycles when EN rises from idle (Design failures, First conversion after a parked drive).
+     - logic bench (drive checks: six cycles before a conversion from a parked drive, three between conversions);
+       resolution bench prints startup_error_mk, the model's parked start against a steady one in fast mode, and
+       fails above 2.5 mK at every corner.
    * - R8
      - A reset released at a cycle boundary leaves the first sampling window one step short (0.55 K in fast mode).
      - minor
-     - RST falls at the end of step 10, with the int1 sample, so every window is 12 steps.
-     - The RTL does so; the model test of one temperature in both modes needs the decimator and is pending.
+     - RST falls at the falling CLK edge in step 11, with the int1 sample, so every window is 12 steps, and the
+       decimator weights each window's reference (Design failures, Decimator weighted the decisions).
+     - Model test: one temperature in both modes within 2e-5 with the steps of tt, at four balances. Not met by
+       the circuit: the resolution bench's modes_difference, with the first window's charge from the integrator's
+       block run, reads 6.5e-5 at tt, 3.9e-5 at ff_hot and 3.2e-4 at ss_cold (Design failures, First window after
+       RST short).
    * - R9
      - The plan's numbers for d(mu)/dT, the range of mu, the harmonic truncation and the resistor area were off.
      - minor
-     - Corrected; the model integrates the bridge's exact periodic current from a transistor run.
+     - Corrected; the model takes the bridge's periodic current from its admittances at 1000 harmonics of the
+       drive's simulated period.
      - model tests: demodulated charges of a sine against the closed form, and the closed-form bridge phase.
    * - S1
      - With mismatch, a clean and a rippled copy of hwp_core differ by more than the limit with no ripple at all,

@@ -50,3 +50,33 @@ def demodulated_charges(time, current, drive_edge, step_time, references=(2, 4))
 def balance(charges):
     """Share mu of the 120 degree reference that balances the charge: mu q120 + (1 - mu) q60 = 0."""
     return charges[2] / (charges[2] - charges[4])
+
+
+def periodic_current(time, plus, minus, from_plus, from_minus):
+    """Steady periodic current (i_p - i_n)/2 of a linear bridge driven by one period of its two drive voltages.
+
+    time holds one period on a uniform grid with both ends; from_plus and from_minus are the transfer admittances at
+    harmonics 1, 2, 3 and on. Returns the grid without its last point and the current on it.
+    """
+    points = len(time) - 1
+    spectrum = np.zeros(points // 2 + 1, complex)
+    count = min(len(from_plus), len(spectrum) - 1)
+    drive_plus, drive_minus = np.fft.rfft(plus[:-1]), np.fft.rfft(minus[:-1])
+    spectrum[1:count + 1] = from_plus[:count] * drive_plus[1:count + 1] + from_minus[:count] * drive_minus[1:count + 1]
+    return time[:-1], np.fft.irfft(spectrum, n=points)
+
+
+def loaded(time, current, z_out, z_in):
+    """current into a load z_in instead of a short, for a source of output impedance z_out.
+
+    z_out and z_in are half-circuit impedances at the odd harmonics 1, 3, 5 and on; the even harmonics between take
+    the mean of their neighbours, and harmonics above the last are left as they are.
+    """
+    points = len(current)
+    spectrum = np.fft.rfft(current)
+    odd = np.arange(1, 2 * len(z_out), 2)
+    harmonics = np.arange(1, odd[-1] + 1)
+    factor = z_out / (z_out + z_in)
+    spread = np.interp(harmonics, odd, factor.real) + 1j * np.interp(harmonics, odd, factor.imag)
+    spectrum[1:odd[-1] + 1] *= spread
+    return time, np.fft.irfft(spectrum, n=points)

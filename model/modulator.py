@@ -15,6 +15,7 @@ class Parameters:
     int1_leak: float = 0.0  # share of v1 lost per window
     int2_leak: float = 0.0  # share of v2 lost per window
     v1_reset: float = 0.0  # v1 when RST falls
+    first_window: float = 0.0  # added to v1 in the first window, by RST's release
     v2_reset: float = 0.0  # v2 after the first transfer of the reset state
 
 
@@ -25,17 +26,26 @@ class Record:
     v2: np.ndarray
 
 
-def run(parameters, cycles):
+def run(parameters, cycles, noise=None, startup=None):
     """Cycle-exact modulator from the reset state (v1 when RST falls, v2 once that v1 is transferred).
 
     Window k (1 to cycles) integrates with the reference chosen by bit k - 1, and bit 0 is forced to the 60 degree
-    reference by the control. Bit k is the comparator's decision on v2 + a v1 after window k.
+    reference by the control. Bit k is the comparator's decision on v2 + a v1 after window k. noise[k - 1] is added
+    to v1 in window k, and startup[k - 1] = (change with the 60 degree reference, change with the 120) to the steps of
+    the first windows, for a bridge that has not reached its periodic state.
     """
     bits, v1s, v2s = np.zeros(cycles, int), np.zeros(cycles), np.zeros(cycles)
     v1, v2 = parameters.v1_reset, parameters.v2_reset
     bit = 1
     for k in range(cycles):
-        v1 = v1 * (1 - parameters.int1_leak) + (parameters.step_60 if bit else parameters.step_120)
+        step = parameters.step_60 if bit else parameters.step_120
+        if k == 0:
+            step += parameters.first_window
+        if startup is not None and k < len(startup):
+            step += startup[k][0 if bit else 1]
+        if noise is not None:
+            step += noise[k]
+        v1 = v1 * (1 - parameters.int1_leak) + step
         v2 = v2 * (1 - parameters.int2_leak) + parameters.int2_gain * v1
         bit = int(v2 + parameters.feedforward * v1 + parameters.comparator_offset > 0)
         bits[k], v1s[k], v2s[k] = bit, v1, v2
@@ -57,11 +67,6 @@ def balance(step_60, step_120):
     return step_60 / (step_60 - step_120)
 
 
-def increments(charges, gain, edge_charge):
-    """int1 steps from the demodulated charges, the integrator's gain and the charge lost at the reference edges."""
-    return {p: gain * (charge - edge_charge) for p, charge in charges.items()}
-
-
 def fit_windows(v1, v2, used):
     """Least-squares int1 leak and steps, and int2 leak and gain, from one run's samples after each window.
 
@@ -74,10 +79,3 @@ def fit_windows(v1, v2, used):
     (leak2, gain2), *_ = np.linalg.lstsq(rows, v2[1:] - v2[:-1], rcond=None)
     return Parameters(step_60=step_60, step_120=step_120, int2_gain=gain2, int1_leak=leak1, int2_leak=leak2,
                       v1_reset=v1[0], v2_reset=v2[0])
-
-
-def fit_integrator(charges, measured):
-    """Gain and edge charge that turn the bridge's demodulated charges into the measured int1 steps."""
-    gain = (measured[2] - measured[4]) / (charges[2] - charges[4])
-    edge_charge = (charges[2] + charges[4] - (measured[2] + measured[4]) / gain) / 2
-    return gain, edge_charge

@@ -15,10 +15,21 @@ def kit_ports(library):
     return found
 
 
+def bit_names(name, bits):
+    """One name a bit, the bus position appended when there are several."""
+    return [name] if len(bits) == 1 else [f"{name}_{position}" for position in range(len(bits))]
+
+
 def main(design, library, output):
     module = json.loads(Path(design).read_text())["modules"]["hwp_control"]
     ports = kit_ports(library)
-    names = {}
+    # port bits take their port's name, buses listed from the highest bit
+    order, names = [], {}
+    for name, port in module["ports"].items():
+        order += reversed(bit_names(name, port["bits"]))
+        for bit, own in zip(port["bits"], bit_names(name, port["bits"])):
+            if isinstance(bit, int):
+                names.setdefault(bit, own)
     for name, net in module["netnames"].items():
         for position, bit in enumerate(net["bits"]):
             if isinstance(bit, int) and (bit not in names or not net.get("hide_name")):
@@ -29,7 +40,6 @@ def main(design, library, output):
             raise SystemExit("a constant reaches a cell pin: map it with hilomap")
         return names[bit]
 
-    order = [name for name in module["ports"]]
     lines = [f".subckt hwp_control_cells {' '.join(order)} VDD VSS"]
     for index, (name, cell) in enumerate(sorted(module["cells"].items())):
         if cell["type"] not in ports:
@@ -38,8 +48,9 @@ def main(design, library, output):
         lines.append(f"x{index} {' '.join(pins)} {cell['type']}")
     # ports that are wired straight to another port keep both names
     for name, port in module["ports"].items():
-        if names[port["bits"][0]] != name:
-            lines.append(f"rtie_{name} {name} {names[port['bits'][0]]} 1")
+        for bit, own in zip(port["bits"], bit_names(name, port["bits"])):
+            if node(bit) != own:
+                lines.append(f"rtie_{own} {own} {node(bit)} 1")
     lines.append(".ends hwp_control_cells")
     Path(output).write_text("\n".join(lines) + "\n")
 

@@ -66,14 +66,6 @@ def test_first_window_uses_the_60_degree_reference():
     assert record.v1[0] == pytest.approx(-0.1)
 
 
-def test_fit_recovers_gain_and_edge_charge():
-    charges = {2: -3e-12, 4: 4e-12}
-    steps = modulator.increments(charges, 6.0e10, 0.2e-12)
-    gain, edge = modulator.fit_integrator(charges, steps)
-    assert gain == pytest.approx(6.0e10)
-    assert edge == pytest.approx(0.2e-12)
-
-
 # raw files
 @pytest.fixture(scope="module")
 def raw(tmp_path_factory):

@@ -1,6 +1,8 @@
 .param tstep=166.6667n
 * The default truncation-error control: with trtol 20 the control as transistors stopped on a 4 ns step ceiling.
-.options klu
+* bypass skips devices whose terminals have not moved: the logic's idle registers, a fifth of the run's time in a
+* logic-only trial, with its mean current 0.05 % apart.
+.options klu bypass=1
 
 * supply of the IP, measured
 vsupply vdd_source 0 {vdd}

@@ -15,8 +15,14 @@ The circuit follows the architecture as fixed by its design reviews, with the de
 | psr deck | two copies of hwp_drive and hwp_core in one deck, one on clean rails, simulated clean and rippled; the null is the clean copy across the two runs | the core and the drive are simulated apart and their shifts added: hwp_core, its bridge and chopper driven by kit inverters on clean rails, clean and rippled, with a third run at the corners that puts the ripple on a resistor and capacitor beside the core as the null; and hwp_drive into the bridge, clean and rippled, for four windows; reltol 3e-4 with trtol 20 | processor time: the two-copy deck took 35 minutes a corner once the leaves were drawn, and the drive's flip-flops were two thirds of it. At tt and the worst timing the split read 0.1769 degrees against 0.1641 for two full copies, with a slightly different Miller network (doc Supply rejection) |
 | Op-amp loop load | not stated; the first circuit's benches loaded each output with 2.5 pF | 1 pF a side in opamp_loop, opamp_cmloop and int1_zin | the outputs carry int2's sampling and feed-forward capacitors (0.2 and 0.5 pF) with their switches and wire during the int1 sample; the integrating capacitors' plates are in the drawn cells |
 | int1 settling row | v1's error at the sample after a p = 4 exchange | the virtual grounds' error at the sample against their settled value, with the part of v1 that the bridge still owes printed apart | the exchange throws the virtual grounds by about v1 and the bridge returns the charge it took over its slow pole, which is the bridge's transfer and not an integrator error (see the design failures) |
-| Modulator model | parameters from an open-loop run with a fixed sequence | int1 and int2 steps, gain and leaks fitted to the closed-loop run's own samples | the open-loop run cost a third of the bench; the model's ones count still follows from its own decisions. The parameters are to come from block runs |
+| Modulator model | parameters from an open-loop run with a fixed sequence | parameters from block runs in the same bench: the bridge's admittances with the drive's simulated period, the integrator's input impedance and gain (AC), the edge charges and the first window from a transient of the drive, bridge and integrator with a sequence at the balance, the comparator's offset, and the noise from .noise; b and a are the second integrator's and the comparator's design ratios, and no leak is fitted (doc Behavioural model) | a fixed sequence could not separate a leak from the steps at ss_cold (Design failures, Integrator block run confounded its leak) |
 | Logic's share of supply current | a second supply run with the logic in d_cosim | the logic's own supply branch in the same run | one run in place of two |
 | Core input impedance | Zin with the chopper held | in the assembled core the bridge stays on the virtual grounds, in parallel with the integrator | the bridge is inside the drawn core; at about 85 kOhm a side at 500 kHz it lowers the figure by about 0.6 % of itself |
 | Bridge parasitics | simulated with the bridge's extraction | the res_generic_po model and Magic's extraction give the poly bodies no capacitance to the substrate | a kit limit: 17 fF of area and up to 17 fF of fringe a segment are missing, which a scratch AC run put at about -2 degrees of bridge phase at tt and 2.4 % more phase span over -40 to 125 C; the phase offset is calibrated out with the rest |
 | Processor time a run | modulator 3 to 10 minutes, supply 5 to 15, psr under 10 a deck | modulator about 19 minutes a corner on an 8 ns step ceiling, supply 28 minutes, psr 6 to 10.5 minutes a corner or sample for all its decks (sign-off run of .ci/run on a clean clone of ddcc9fd) | the decks carry the drawn leaves' extraction, the supply deck the logic as transistors; the totals stay within the plan's budget: psr 62 of 80 minutes, modulator 56 of 60, supply 28 of 35, 161 of 200 in all. Two runs of the same benches at 85b4763 and 361bb2f had taken 172 and 212 minutes before the decks were cut (Design failures, Sign-off over its processor budget) |
+| Decimator | D = sum over k of (N - k + 1) BS(k) | D = sum over k of (N - k + 1) R(k), R(k) the reference that window k used | the second integrator sums the windows' references; the decisions are one window late, an offset of 2 mu / (N + 1) (Design failures, Decimator weighted the decisions) |
+| Start-up | RST lasts three cycles with the drive running | six drive cycles precede a conversion that starts from a parked drive: the drive runs in the wait's last three cycles, and RST lasts six when EN rises from idle | three cycles left 4.6 mK at ss_cold in fast mode against review R7's 2.5 (Design failures, First conversion after a parked drive) |
+| Whole-circuit decks' power-up | the control's ten-cycle wait | the modulator and supply decks start from the DC operating point with RST held, and their copy of the control (WAIT_CYCLES = 4, in d_cosim and as kit cells) waits four cycles: the drive's three and one before | processor time: the decimator doubled the supply deck's cost per time point, and the wait was half of that deck; the wait lets a real power-up charge the integrating capacitors from VCM_IN, which the operating point already holds |
+| Supply bench | mean over whole drive cycles of a running conversion | over two cycles, with ngspice's device bypass | processor time; the mean of each of five cycles varied by 0.1 uA in trials of the analog supply run that the resolution bench uses, and bypass moved a logic-only trial's mean current by 0.05 % |
+| Temperature map | third-order, fitted over corners | third-order in ln u, the inverse of a sine-driven bridge's balance, with a shared curvature and the corners' mean line; two-point fit at -25 and 110 C | the smallest residual of the three maps tried (doc Behavioural model, Temperature map) |
+| Figure of merit | energy of a conversion from a supply simulation | the analog blocks' current from a transient of hwp_top with kit-cell control buffers, at every corner; the logic's 2 uA is left out | a supply run with the logic as transistors costs half an hour |

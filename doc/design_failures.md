@@ -89,3 +89,19 @@ A second sign-off run of .ci/run on a clean clone of 361bb2f took 212 processor 
 - The supply deck was held to a 2 ns step ceiling by the stop in Synthesised control stopped on a coarser time step; with the default trtol it runs on 4 ns in 21.8k time points against 28.3k, and reads 75.05 uA against 75.14.
 
 The sign-off run on a clean clone of 615df72 (psr and supply cut, modulator on 6 ns) took 166 processor minutes: psr 60, modulator 61, supply 29, the core configuration 12. The run on a clean clone of ddcc9fd (modulator on 8 ns, ending at 105.5 us) took 161: psr 62, modulator 56, supply 28, the core configuration 11.5. At tt that run's modulator deck took 1131 processor seconds, against 874 to 977 s for the 8 ns deck over 108 us in the trials around noon: the margin of about 40 minutes is for that spread. At ss_cold the model now counts 13 ones against the circuit's 12, an error of 1 of the 2 allowed, where the fit of the 4 ns, 108 us run at 85b4763 gave 12.
+
+## Decimator weighted the decisions
+
+The first decimator summed the comparator's decisions BS(1) to BS(N) with the sinc2 weights, as the plan wrote D. The second integrator sums the references that the windows used, and window k's reference is BS(k - 1), the first being forced to 60 degrees, so that sum is one window late. It left an offset of 2 mu / (N + 1) in D / (N (N + 1) / 2): the model's conversions of one temperature differed by 1.9e-3 between the modes (3 K), against 2e-5. The decimator now sums the reference of each window, R(k), and the modes differ by 4e-6 in the model's test with the steps of tt.
+
+## Integrator block run confounded its leak
+
+The first integrator's block run took a fixed reference sequence (two 60, two 120 degree windows and so on). At ss_cold, where the bridge balances at 77 % of 120 degree windows, that sequence left int1 between -0.1 and -0.5 V in every window, so the fit could not tell a leak from the steps: it gave a leak of 0.11 a window and an edge charge of 746 fC, and the model counted 8 ones over 40 cycles where the circuit counted 12 (signoff sim of the modulator bench at the three corners; tt and ff_hot were within 1). The run now takes a sequence at the bridge's balance, which keeps int1 near zero as a conversion does, fits only the two steps from the second window on, and keeps the first window's difference as its own parameter. No leak is fitted, because with int1 near zero it cannot be told from the steps.
+
+## First conversion after a parked drive
+
+With the drive running only in the three RST cycles before the first window, the bridge's slow pole put a conversion that starts from a parked drive 3.5 to 4.6 mK off a steady one in fast mode at ss_cold, against 2.5 mK (resolution bench, signoff sim). The control now runs the drive in the last three cycles of the power-up wait and holds RST for six cycles when EN rises from idle, so six drive cycles precede every such first window; between conversions RST still lasts three. The same bench then read 1.77 mK at ss_cold.
+
+## First window after RST short
+
+The first integrator's block run shows that the window after RST's release integrates less than the later windows with the same reference: 7.4 mV at tt, 26.6 mV at ss_cold and 5.8 mV at ff_hot, against steps of about 210 to 330 mV. The release falls 0.5 step before the drive's edge, while the op-amp is still leaving its reset clamps, and the missing charge acts as an initial condition of both integrators, a 1/N term in the result. The model carries it, and a temperature converted in both modes then differs by 6.5e-5 at tt, 3.9e-5 at ff_hot and 3.2e-4 at ss_cold, against the 2e-5 of design review R8 (resolution bench, signoff sim). It is not fixed: the circuit would need a release that leaves the op-amp settled before the drive's edge. Until then each mode needs its own two-point fit.

@@ -53,6 +53,26 @@ The comparator gives BS = 1 when (INP - INN) + (FFP - FFN) x a > 0, with a the f
 ## Timing
 
 A drive cycle is 12 CLK periods (steps 0 to 11, 167 ns each); the control changes its outputs on the rising CLK edge.
-DRV is high in steps 0 to 5, CHOP in steps p to p+5 (p = 2 or 4), PHI1 in 8 to 10, PHI2 in 0, LATCH rises at step 1 and falls at step 7, RST is held for three cycles and falls at the end of step 10.
+DRV is high in steps 0 to 5, CHOP in steps p to p+5 (p = 2 or 4), PHI1 in 8 to 10, PHI2 in 0, LATCH rises at step 1 and falls at step 7.
+RST falls at the falling CLK edge in step 11, the instant at which int1 is sampled, so every window is 12 steps.
 hwp_drive retimes DRV and CHOP on the falling CLK edge, so the bridge and the chopper run half a step behind PHI1, PHI2 and LATCH.
 int1 is therefore sampled (PHI1 falling) half a step after the reference has fallen, and BS is registered at the rising edge that starts step 2.
+
+## Conversion sequence
+
+| Phase | Drive cycles | Drive | RST |
+|---|---|---|---|
+| power-up wait | 10 after RST_N rises; the drive runs in the last three while EN is high | parked, then running | held |
+| reset after a parked drive | 3 after the wait, 6 when EN rises from idle | running | held |
+| conversion | 5000 (MODE 0) or 500 (MODE 1), MODE sampled at its start | running | released |
+| reset between conversions | 3 | running | held |
+| idle (EN low) | any | parked | held |
+
+A conversion that starts with the drive parked therefore sees six drive cycles before its first window, so the bridge's
+slow pole has settled. The first window takes the 60 degree reference; window k + 1 takes the reference that BS(k)
+chose. DATA changes at the rising edge that starts step 11 of the conversion's last window, and DONE is high for the
+next step 0, one CLK period. DATA = sum over k of (N - k + 1) R(k), where R(k) is 1 when window k took the 60 degree
+reference, and D / (N (N + 1) / 2) is the share of 60 degree windows.
+
+The whole-circuit decks (modulator and supply benches) start from the DC operating point with RST held, and their
+copy of the control, built with the parameter WAIT_CYCLES = 4, waits four cycles in place of ten.
