@@ -32,7 +32,7 @@ The drawn core (made by doc/plots/plot_layout.py from build/layout/hwp_core.gds)
 
 ## Results
 
-The figures below are from the sign-off run of .ci/run on a clean clone of commit ddcc9fd (hacwienphase SIGNOFF OPEN with every open item in signoff/pending, hacwienphase_core SIGNOFF PASS). "Extracted leaves" means that the bench simulated the drawn leaves it holds (of hwp_bridge, hwp_opamp, hwp_chopper, hwp_cint and hwp_bias) from their extraction, with capacitance only, and every other block and kit cell from its schematic; signoff reports such a row as met on the schematic, because part of the deck is schematic. "Assembled core" means the extraction of the whole drawn hwp_core. The modulator and psr rows are taken at tt, ss_cold and ff_hot, psr_mismatch in five mismatch samples at tt.
+The figures below are from the sign-off run of .ci/run on a clean clone of commit ee90c18 (hacwienphase SIGNOFF OPEN with every open item in signoff/pending, hacwienphase_core SIGNOFF PASS). "Extracted leaves" means that the bench simulated the drawn leaves it holds (of hwp_bridge, hwp_opamp, hwp_chopper, hwp_cint and hwp_bias) from their extraction, with capacitance only, and every other block and kit cell from its schematic; signoff reports such a row as met on the schematic, because part of the deck is schematic. "Model" means the behavioural model, whose parameters come from block runs at the same corner on the extracted leaves. "Assembled core" means the extraction of the whole drawn hwp_core. The [datasheet](doc/datasheet.md) gives the same results for the IP's user, with its curves.
 
 | Row | Limit | Worst | Where | Range | Simulated on | Status |
 |---|---|---|---|---|---|---|
@@ -44,20 +44,39 @@ The figures below are from the sign-off run of .ci/run on a clean clone of commi
 | ota2_pm | at least 55 deg | 89.09 deg | ff_hot | 89.09 to 99.67 | schematic OTA2, int2 and comparator, extracted bias | met |
 | ota2_cm_pm | at least 45 deg | 70.64 deg | ss_cold | 70.64 to 74.11 | schematic OTA2, int2 and comparator, extracted bias | met |
 | bias_start | at most 20 us | 0 us | all | 0 | extracted leaf | met |
-| modulator_typical | at most 2 | 1 (18 ones against the model's 19) | tt | tt only | extracted leaves | met |
-| modulator_ones | at most 2 | 1 | tt, ss_cold | 1, 1 (12 against 13), 0 (24 of 24) | extracted leaves | met |
-| modulator_int1_clip | at least 0 mV | 415.1 mV | ss_cold | 415.1 to 516.0 | extracted leaves | met |
-| modulator_int2_clip | at least 0 mV | 369.3 mV | ss_cold | 369.3 to 531.7 | extracted leaves | met |
+| modulator_typical | at most 2 | 1 (18 ones against the model's 19) | tt | tt only | extracted leaves and model | met |
+| modulator_ones | at most 2 | 1 | tt | 1, 0 (13 of 13), 0 (24 of 24) | extracted leaves and model | met |
+| modulator_int1_clip | at least 0 mV | 417.9 mV | ss_cold | 417.9 to 516.0 | extracted leaves | met |
+| modulator_int2_clip | at least 0 mV | 370.3 mV | ss_cold | 370.3 to 531.9 | extracted leaves | met |
 | psr | at most 0.02 deg | 0.287 deg | ss_cold | 0.134 to 0.287 | extracted leaves | not met, pending |
 | psr_mismatch | at most 0.02 deg | 0.192 deg | tt, sample 1 | 0.171 to 0.192 | extracted leaves | not met, pending |
-| supply_current | at most 80 uA | 75.05 uA (logic 1.58) | tt | tt only | extracted leaves, logic as kit cells | met |
+| resolution_precise | at most 5 mK | 2.27 mK | ss_cold | 1.84 to 2.27 | model | met |
+| resolution_fast | at most 25 mK | 7.87 mK | ss_cold | 6.10 to 7.87 | model | met |
+| supply_current | at most 80 uA | 75.48 uA (logic 2.09) | tt | tt only | extracted leaves, logic as kit cells | met |
+| inaccuracy (stretch) | within 0.5 C, 3 sigma | 1.31 C | ss_cold | -0.60 to 1.31 | model, ten samples a corner | not met, gates nothing |
+| resolution_fom (stretch) | at most 15 pJ K^2 | 4.90 pJ K^2 | tt | tt only | model | met |
+| logic_bench | 0 failures | 0 of 28164 checks | | once | RTL in Icarus | met |
+| logic_reset | 0 unknown outputs | 0 | | once | RTL in Icarus | met |
+| logic_route | 0 violations | 0 | | once | stock OpenROAD flow, sky130hd | met |
+| logic_setup | at least 0 ns | 47.52 ns | slow | slow and fast, 5 % derate | routed netlist in OpenSTA | met |
+| logic_hold | at least 0 ns | 0.226 ns | fast | slow and fast, 5 % derate | routed netlist in OpenSTA | met |
 | opamp_gbw, core | at least 8 MHz | 9.12 MHz | ss_cold | 9.12 to 19.55 | assembled core | met |
 | opamp_pm, core | at least 55 deg | 57.96 deg | ff_hot | 57.96 to 68.14 | assembled core | met |
 | int1_zin, core | at most 1 % | 0.950 % | ss_cold | 0.652 to 0.950 | assembled core | met |
 | int1_settling, core | at most 1 mV | 0.060 mV | ff_hot | 0.008 to 0.060 | assembled core | met |
 | int1_reset, core | at most 0.2 fC | 0.056 fC | ss_cold | 0.005 to 0.056 | assembled core | met |
 
-The resolution, inaccuracy and FoM rows, the decimator and the logic's rows are not built and stand in signoff/pending. The assembled core passes DRC and LVS, and both planted faults (a Miller capacitor drawn too small, a bridge segment on the wrong node) were caught in the same run. The run took 161 processor minutes and 60 minutes of wall time with four benches at a time on 8 cores: psr 62, modulator 56, supply 28, the core configuration 11.5 and the AC benches 0.5.
+The assembled core passes DRC and LVS, and the three planted faults (a Miller capacitor drawn too small, a bridge segment on the wrong node, an off-by-one in the conversion's cycle count) were caught in the same run. The fourth, a circuit slip that moves a figure of the model, is not built and stands in signoff/pending. The run took 147.5 processor minutes and 55 minutes of wall time with four benches at a time on 8 cores: modulator 46.0, psr 41.2, supply 27.7, resolution 8.4, the core configuration's benches 9.6, the OpenROAD flow 5.5, inaccuracy 5.4, the rest (builds, layout checks, AC benches, tests, the logic bench and reset test, faults) 3.7.
+
+`signoff run --release` was run on both configurations at commit ee90c18 (the working tree differed from it in documentation only). hacwienphase_core: SIGNOFF PASS. hacwienphase: SIGNOFF FAIL, with these open items, each in signoff/pending:
+
+| Item | Open because |
+|---|---|
+| spec psr | 0.287 degrees at ss_cold against 0.02; not met after three recorded attempts (Supply rejection) |
+| spec psr_mismatch | 0.192 degrees in sample 1 at tt against 0.02; as psr |
+| goals psr.null_deg | the tool's goals read only row figures, so this goal measures nothing; the psr bench fails above 0.002 degrees itself and read at most 0.000304 (ss_cold) |
+
+The project's own pending items, which the tool does not judge, are the unbuilt planted model fault (fault_model), the stretch row inaccuracy (1.31 C against 0.5 C), and the second integrator's block bench at one crossed corner.
 
 ![Modulator at tt](doc/plots/modulator_tt.png)
 

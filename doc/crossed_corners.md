@@ -23,7 +23,7 @@ build/crossed/blocks.log and build/crossed/modulator.log hold what signoff print
 
 ## Results
 
-The table below is build/crossed/table.md of one whole `make crossed-corners` run on the drawn leaves (every bench simulates hwp_bridge, hwp_opamp, hwp_chopper, hwp_cint and hwp_bias from their extraction), copied as the target wrote it. Every row that a locked limit judges is met at all four crossed corners: the modulator's ones count equals the model's at each, and the smallest margins are 302 mV for int1 and 326 mV for int2 at ss_cold_passives_low, where the bridge's balance is lowest (mu 0.32). The second integrator's block bench (int2_transfer), which no row judges, stops at ff_hot_passives_high with a too small time step at a switch-phase edge, as it did in the run before this one on commit be6c4f3; with method=gear it stopped earlier. Its cause is not found, so it stands in signoff/pending; the modulator, which holds the same int2 and OTA2, runs at that corner and meets its rows. The modulator took 1369 to 1506 processor seconds a corner (its cpu_seconds) on its 4 ns step ceiling, four corners at a time. The modulator deck has changed since that run: an 8 ns step ceiling in place of 4 ns, an end at 105.5 us in place of 108 us, and the comparator's latch held with BS low in the operating point (Design failures, Sign-off over its processor budget). The crossed corners were not rerun for it; at tt the changed deck read the same 40 decisions, ones count, and margins within 5 mV.
+The table below is build/crossed/table.md of one whole `make crossed-corners` run on the drawn leaves (every bench simulates hwp_bridge, hwp_opamp, hwp_chopper, hwp_cint and hwp_bias from their extraction), copied as the target wrote it. Every row that a locked limit judges is met at all four crossed corners: the modulator's ones count equals the model's at each, and the smallest margins are 302 mV for int1 and 326 mV for int2 at ss_cold_passives_low, where the bridge's balance is lowest (mu 0.32). The second integrator's block bench (int2_transfer), which no row judges, stops at ff_hot_passives_high with a too small time step at a switch-phase edge, as it did in the run before this one on commit be6c4f3; with method=gear it stopped earlier. Its cause is not found, so it stands in signoff/pending; the modulator, which holds the same int2 and OTA2, runs at that corner and meets its rows. The modulator took 1369 to 1506 processor seconds a corner (its cpu_seconds) on its 4 ns step ceiling, four corners at a time. The modulator deck has changed since that run: an 8 ns step ceiling in place of 4 ns, an end at 105.5 us in place of 108 us, and the comparator's latch held with BS low in the operating point (Design failures, Sign-off over its processor budget). The crossed corners were not rerun for it; at tt the changed deck read the same 40 decisions, ones count, and margins within 5 mV. Since then the bench's model takes its parameters from block runs at the corner in place of a fit of the closed-loop run, and the deck's control waits four cycles after power-up in place of ten (Departures from the plan); the crossed corners were not rerun for these either.
 
 Made by `make crossed-corners` on commit 90e4e32.
 

@@ -24,7 +24,7 @@ hacwienphase is a resistor-based temperature sensor for SKY130 (sky130A), for ho
 | conversion | 5000 or 500 |
 | reset between conversions | 3 |
 
-A precise conversion therefore delivers a result every 5003 drive cycles (10.006 ms) and a fast one every 503 (1.006 ms). DATA changes at the CLK edge that starts step 11 of a conversion's last window, and DONE is high in the following CLK period. A conversion that EN ends early writes nothing. MODE may change at any time and takes effect at the next conversion.
+A precise conversion therefore delivers a result every 5003 drive cycles (10.006 ms) and a fast one every 503 (1.006 ms). DATA changes at the CLK edge that starts step 11 of a conversion's last window, and DONE is high for one CLK period, in the step 0 that follows. A conversion that EN ends early writes nothing. MODE may change at any time and takes effect at the next conversion.
 
 ## Operating conditions
 
@@ -40,11 +40,44 @@ D = DATA / (N (N + 1) / 2), with N = 5000 or 500, is the share of drive cycles t
 
 ## Results
 
-FIGURES
+Every figure below is from the sign-off run of .ci/run on a clean clone of commit ee90c18, at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, slow devices, high resistors and capacitors) and ff_hot (1.98 V, 125 C, fast devices, low resistors and capacitors), and in ten mismatch samples at each corner for the inaccuracy. "Model" figures come from the behavioural model, whose parameters are block simulations at that corner on the drawn blocks' extraction; "transistors" figures from ngspice runs of the whole circuit with the drawn blocks extracted and the rest schematic; "extracted core" from the assembled core's extraction.
+
+| Figure | Limit | tt | Worst | Where | Source |
+|---|---|---|---|---|---|
+| Resolution, precise (10 ms) | at most 5 mK rms | 1.92 mK | 2.27 mK | ss_cold | model, noise estimated from .noise |
+| Resolution, fast (1 ms) | at most 25 mK rms | 7.31 mK | 7.87 mK | ss_cold | model, noise estimated from .noise |
+| Figure of merit, precise | at most 15 pJ K^2 (stretch) | 4.90 pJ K^2 | 7.95 pJ K^2 | ff_hot | model, with the analog blocks' energy from a transistor run |
+| Inaccuracy after a two-point fit, 3 sigma | 0.5 C (stretch) | -0.31 C | 1.31 C, not met | ss_cold | model |
+| Supply current | at most 80 uA | 75.48 uA (logic 2.09 uA) | | tt only | transistors, the logic as kit cells |
+| Ones over 40 cycles against the model | within 2 | 18 against 19 | 1 | tt | transistors and model |
+| Integrator margins to their linear range | at least 0 mV | 480.6 and 468.8 mV | 417.9 and 370.3 mV | ss_cold | transistors |
+| Supply rejection, 100 mV at 20 MHz | at most 0.02 degrees | 0.177 degrees | 0.287 degrees, not met | ss_cold | transistors |
+| First integrator's loop, unity gain and phase margin | at least 8 MHz and 55 degrees | | 9.12 MHz, 57.96 degrees | ss_cold, ff_hot | extracted core |
+| Integrator input impedance at 500 kHz | at most 1 % of R_WB | | 0.950 % | ss_cold | extracted core |
+| Conversion from a parked drive against a steady one, fast mode | at most 2.5 mK (design review) | 0.82 mK | 1.77 mK | ss_cold | model |
+| Modes against each other at one temperature | under 2e-5 of full scale (design review) | 6.5e-5 | 3.2e-4, not met | ss_cold | model, with the first window after RST from a block run |
+| Logic bench failures, unknown outputs after reset | 0 | 0, 0 | | | RTL in Icarus |
+| Routing violations, worst setup and hold slack | 0, at least 0 ns | 0, 47.52 ns, 0.226 ns | | slow and fast corners, 5 % derate | stock OpenROAD flow on sky130hd |
+
+Each corner's inaccuracy is the 3 sigma bound of its ten samples about their mean (-0.27 C at tt, 0.98 C at ss_cold, -0.53 C at ff_hot). The analog blocks draw 73.6 uA at tt, 50.9 uA at ss_cold and 118.4 uA at ff_hot in the model's energy runs. A precise conversion takes 1.32 uJ at tt.
 
 ## Curves
 
-CURVES
+![mu over temperature](plots/mu_over_temperature.png)
+
+mu, the share of 120 degree windows, over temperature at the three corners, from the noise-free precise conversions of `make temperature-map` at commit 9cf5151 (the run that fitted the map). Its slope is 5.6e-4 to 6.8e-4 per kelvin.
+
+![Error after the two-point fit](plots/inaccuracy.png)
+
+The error after the fixed map and a two-point fit at -25 and 110 C, in each of the ten mismatch samples at each corner of the sign-off run. The corners' curvatures differ, so a map fixed over them leaves up to about 1 C at ss_cold.
+
+![Resolution](plots/resolution.png)
+
+Resolution in both modes at each corner: the rms of 100 seeded modelled conversions, through the bridge's slope at that corner, in the sign-off run.
+
+![Modulator at tt](plots/modulator_tt.png)
+
+The whole circuit at tt in the sign-off run: int1 and int2 differential outputs and the bitstream over the 40 drive cycles after RST. The plots are made by doc/plots/plot_datasheet.py and doc/plots/plot_modulator.py from that run's logs and raw file.
 
 ## Layout
 

@@ -19,7 +19,7 @@ The circuit follows the architecture as fixed by its design reviews, with the de
 | Logic's share of supply current | a second supply run with the logic in d_cosim | the logic's own supply branch in the same run | one run in place of two |
 | Core input impedance | Zin with the chopper held | in the assembled core the bridge stays on the virtual grounds, in parallel with the integrator | the bridge is inside the drawn core; at about 85 kOhm a side at 500 kHz it lowers the figure by about 0.6 % of itself |
 | Bridge parasitics | simulated with the bridge's extraction | the res_generic_po model and Magic's extraction give the poly bodies no capacitance to the substrate | a kit limit: 17 fF of area and up to 17 fF of fringe a segment are missing, which a scratch AC run put at about -2 degrees of bridge phase at tt and 2.4 % more phase span over -40 to 125 C; the phase offset is calibrated out with the rest |
-| Processor time a run | modulator 3 to 10 minutes, supply 5 to 15, psr under 10 a deck | modulator about 19 minutes a corner on an 8 ns step ceiling, supply 28 minutes, psr 6 to 10.5 minutes a corner or sample for all its decks (sign-off run of .ci/run on a clean clone of ddcc9fd) | the decks carry the drawn leaves' extraction, the supply deck the logic as transistors; the totals stay within the plan's budget: psr 62 of 80 minutes, modulator 56 of 60, supply 28 of 35, 161 of 200 in all. Two runs of the same benches at 85b4763 and 361bb2f had taken 172 and 212 minutes before the decks were cut (Design failures, Sign-off over its processor budget) |
+| Processor time a run | modulator 3 to 10 minutes, supply 5 to 15, psr under 10 a deck, resolution 1 a run, inaccuracy 20 s a run, logic 10 minutes | modulator about 15 minutes a corner with its block runs, supply 28 minutes, psr 4 to 8.5 minutes a corner or sample for all its decks, resolution about 3 minutes a corner, inaccuracy about 10 s a sample, the OpenROAD flow 5.5 minutes (sign-off run of .ci/run on a clean clone of ee90c18) | the decks carry the drawn leaves' extraction, the supply deck the logic as transistors; the whole run took 147.5 of the 200 processor minutes |
 | Decimator | D = sum over k of (N - k + 1) BS(k) | D = sum over k of (N - k + 1) R(k), R(k) the reference that window k used | the second integrator sums the windows' references; the decisions are one window late, an offset of 2 mu / (N + 1) (Design failures, Decimator weighted the decisions) |
 | Start-up | RST lasts three cycles with the drive running | six drive cycles precede a conversion that starts from a parked drive: the drive runs in the wait's last three cycles, and RST lasts six when EN rises from idle | three cycles left 4.6 mK at ss_cold in fast mode against review R7's 2.5 (Design failures, First conversion after a parked drive) |
 | Whole-circuit decks' power-up | the control's ten-cycle wait | the modulator and supply decks start from the DC operating point with RST held, and their copy of the control (WAIT_CYCLES = 4, in d_cosim and as kit cells) waits four cycles: the drive's three and one before | processor time: the decimator doubled the supply deck's cost per time point, and the wait was half of that deck; the wait lets a real power-up charge the integrating capacitors from VCM_IN, which the operating point already holds |

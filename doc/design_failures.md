@@ -105,3 +105,7 @@ With the drive running only in the three RST cycles before the first window, the
 ## First window after RST short
 
 The first integrator's block run shows that the window after RST's release integrates less than the later windows with the same reference: 7.4 mV at tt, 26.6 mV at ss_cold and 5.8 mV at ff_hot, against steps of about 210 to 330 mV. The release falls 0.5 step before the drive's edge, while the op-amp is still leaving its reset clamps, and the missing charge acts as an initial condition of both integrators, a 1/N term in the result. The model carries it, and a temperature converted in both modes then differs by 6.5e-5 at tt, 3.9e-5 at ff_hot and 3.2e-4 at ss_cold, against the 2e-5 of design review R8 (resolution bench, signoff sim). It is not fixed: the circuit would need a release that leaves the op-amp settled before the drive's edge. Until then each mode needs its own two-point fit.
+
+## Supply bench doubled by the decimator
+
+With the decimator the synthesised control grew from 137 kit cells and 34 flip-flops to 401 cells and 99 flip-flops, and the supply deck took 60.4 processor minutes at tt against 28 before, in the same 21.6k time points (signoff sim): each time point cost 2.2 times as much. A deck of the logic alone spent 114 ms a time point. Three changes brought it back: the whole-circuit decks' copy of the control waits four cycles after power-up in place of ten, because the decks start from the DC operating point with RST held, where the wait's purpose (charging the integrating capacitors from VCM_IN) is already met; the bench averages two cycles in place of six; and ngspice's device bypass skips the idle registers, which took a fifth off a logic-only trial and moved its mean current by 0.05 %. The deck then ran in 27.3 processor minutes and read 75.48 uA (logic 2.09 uA), against 75.65 uA (logic 2.19) for the ten-cycle wait and six cycles (signoff sim at tt). The modulator deck, whose wait is shorter too, took 936 to 948 processor seconds a corner with its block runs, against 968 to 1001 with the ten-cycle wait, with the same ones counts at tt and ff_hot, one more at ss_cold (13 against 12) and margins within 3 mV (signoff sim at the three corners, with other runs beside them).

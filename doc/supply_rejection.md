@@ -40,4 +40,4 @@ None of the three changes the shift by more than a few percent, although each re
 
 At tt, delay 8.33 ns, ground in antiphase, on the drawn leaves, the shift was measured four ways with `signoff sim` runs (HWP_PSR_CASE set) while the op-amp's Miller network was being retuned: a deck of two full copies (hwp_drive and hwp_core) at reltol 1e-4, 0.1641 degrees with a null of 0.0004, and the same deck at reltol 3e-4 with trtol 20, 0.1640 with 0.00006, both with 9.6 kOhm and 1.8 pF; one full copy in clean and rippled runs, 0.1622 with 0.0012, with 11 kOhm and 1.8 pF; and the split above, 0.1769 (core 0.1747, drive 0.0023) with 0.0001, with the op-amp as built (11 kOhm, 1.7 pF). The looser tolerances cost nothing, and the split reads about 8 % above the full copies, part of which is the Miller network, on the safe side; it costs about a third of their processor time, which is what fits the CI budget (see the departures).
 
-On the drawn core, `make psr-sweep` at commit b42bd7a found the worst timing at 8.33 ns with ground in antiphase at tt (0.177 degrees) and ff_hot (0.134), and at 0 ns in antiphase at ss_cold (0.287); the five samples at tt read 0.171 to 0.192 at 8.33 ns in antiphase. The corners' nulls were 0.00008, 0.00008 and 0.00003 degrees. Every case of that sweep is in the Supply-rejection sweep, and the figures of CI's worst-timing runs in the sign-off run named in the README. After that sweep the core's clean run lost its zero-amplitude ripple sources, which had cost it two thirds of its time points (Design failures, Sign-off over its processor budget). A `signoff sim` run at tt then read 0.17701 degrees at the worst timing against the sweep's 0.17693 (core 0.17475 against 0.17467, drive 0.00226 unchanged), with a null of 0.00019 degrees, which now also bounds the clean and rippled runs' different time steps. The sweep was not rerun for this: at every corner and sample its worst case stands at least 0.023 degrees above the next, against a change of 0.0001.
+On the drawn core, `make psr-sweep` at commit b42bd7a found the worst timing at 8.33 ns with ground in antiphase at tt (0.177 degrees) and ff_hot (0.134), and at 0 ns in antiphase at ss_cold (0.287); the five samples at tt read 0.171 to 0.192 at 8.33 ns in antiphase. The corners' nulls were 0.00008, 0.00008 and 0.00003 degrees. Every case of that sweep is in the Supply-rejection sweep, and the figures of CI's worst-timing runs in the sign-off run named in the README. After that sweep the core's clean run lost its zero-amplitude ripple sources, which had cost it two thirds of its time points (Design failures, Sign-off over its processor budget). A `signoff sim` run at tt then read 0.17701 degrees at the worst timing against the sweep's 0.17693 (core 0.17475 against 0.17467, drive 0.00226 unchanged), with a null of 0.00019 degrees, which now also bounds the clean and rippled runs' different time steps. The sweep was not rerun for this: at every corner and sample its worst case stands at least 0.023 degrees above the next, against a change of 0.0001. The bench now takes the bridge's balance, which sets the density of its fixed reference sequence, from the bridge's admittances and the drive's simulated period (Behavioural model) in place of a transient of the drive, bridge and bias; at tt that read mu 0.51568 against 0.51546, the same sequence, and 0.177 degrees with a null of 0.000189 (signoff sim of the psr bench at tt, on the code committed as 9cf5151).
