@@ -163,34 +163,32 @@ def clock_lines():
 
 
 def run_body(folder, name, lines, levels=()):
+    """Writes a body file and its deck, runs it and returns the log's text."""
     body = Path(folder) / f"{name}_body.cir"
     body.write_text("\n".join(lines) + "\n")
     deck = write_deck(folder, name, [], levels=levels, extra=[body])
-    finish(start(deck), deck)
-    return deck
+    return finish(start(deck), deck)
 
 
-def drive_period(folder, vdd, record=None, names=("v(drvp)", "v(drvn)")):
-    """One period of hwp_drive's two outputs, loaded by the bridge, from its first whole cycle or a later one.
+def drive_period(folder, vdd):
+    """One period of hwp_drive's two outputs, loaded by the bridge, from a short run of the two from rest.
 
-    record, when given, is a run that already holds the drive at the corner; otherwise a short run of the drive and
-    bridge makes one, from rest. Returns times from 0 to PERIOD, with the rising edge of the first output 20 ns in,
-    and both outputs; the drive's output resistance is in the loaded levels. In a run from rest the bridge's current,
-    and so the drop across that resistance, has not settled: about 1 mV of drop, mostly in phase with the current.
+    Returns times from 0 to PERIOD, with the rising edge of the first output 20 ns in, and both outputs; the drive's
+    output resistance is in the loaded levels. In a run from rest the bridge's current, and so the drop across that
+    resistance, has not settled: about 1 mV of drop, mostly in phase with the current.
     """
-    if record is None:
-        lines = clock_lines() + [
-            ".options klu",
-            "vdrive drv 0 pulse(0 {vdd} {tstep+0.3n} 0.2n 0.2n {6*tstep-0.2n} {12*tstep})",
-            "vreference chop 0 0",
-            "xdrive vdd 0 clk drv chop drvp drvn chopp chopn hwp_drive",
-            "xbridge 0 drvp drvn vgp vgn hwp_bridge",
-            "vcurrent_p vgp vcm_in 0", "vcurrent_n vgn vcm_in 0", f"vcm vcm_in 0 {VCM_IN}",
-            ".save v(drvp) v(drvn)",
-            ".control", "set num_threads=1", f"tran 1n {1.2 * PERIOD:.10e}", "write drive.raw", "rusage time", ".endc"]
-        run_body(folder, "drive", lines)
-        record = rawfile.read(Path(folder) / "drive.raw")
-    rises = crossings(record["time"], record[names[0]], vdd / 2, rising=True)
+    lines = clock_lines() + [
+        ".options klu",
+        "vdrive drv 0 pulse(0 {vdd} {tstep+0.3n} 0.2n 0.2n {6*tstep-0.2n} {12*tstep})",
+        "vreference chop 0 0",
+        "xdrive vdd 0 clk drv chop drvp drvn chopp chopn hwp_drive",
+        "xbridge 0 drvp drvn vgp vgn hwp_bridge",
+        "vcurrent_p vgp vcm_in 0", "vcurrent_n vgn vcm_in 0", f"vcm vcm_in 0 {VCM_IN}",
+        ".save v(drvp) v(drvn)",
+        ".control", "set num_threads=1", f"tran 1n {1.2 * PERIOD:.10e}", "write drive.raw", "rusage time", ".endc"]
+    run_body(folder, "drive", lines)
+    record = rawfile.read(Path(folder) / "drive.raw")
+    rises = crossings(record["time"], record["v(drvp)"], vdd / 2, rising=True)
     rises = rises[rises > 20e-9]
     if not len(rises) or rises[-1] - 20e-9 + PERIOD > record["time"][-1]:
         rises = rises[:-1]
@@ -198,7 +196,7 @@ def drive_period(folder, vdd, record=None, names=("v(drvp)", "v(drvn)")):
         sys.exit("the drive's record holds no whole period")
     start_time = rises[-1] - 20e-9
     time = np.linspace(0, PERIOD, 2 ** 15 + 1)
-    return (time, *[np.interp(start_time + time, record["time"], record[name]) for name in names])
+    return (time, *[np.interp(start_time + time, record["time"], record[name]) for name in ("v(drvp)", "v(drvn)")])
 
 
 def periodic_pwl(time, values):
@@ -226,14 +224,14 @@ def temperature_loop(body, temperatures):
     return lines
 
 
-def bridge_sweep(folder, vdd, temperatures=TEMPERATURES, record=None):
+def bridge_sweep(folder, vdd, temperatures=TEMPERATURES):
     """The bridge's transfer admittances from each drive output and its output impedance, at each temperature.
 
     Returns the drive's period (as drive_period) and, per temperature, the half-circuit transfer admittance from
     each output to (i_p - i_n)/2 at harmonics 1 to HARMONICS, and the half-circuit output impedance at the odd
     harmonics 1 to 2 LOAD_HARMONICS - 1.
     """
-    period = drive_period(folder, vdd, record)
+    period = drive_period(folder, vdd)
     lines = ["xbridge_p 0 dp 0 vpp vpn hwp_bridge", "vdrive_p dp 0 dc 0 ac 1",
              "vcurrent_pp vpp vcm_in 0", "vcurrent_pn vpn vcm_in 0",
              "xbridge_n 0 0 dn vnp vnn hwp_bridge", "vdrive_n dn 0 dc 0 ac 1",
@@ -307,8 +305,7 @@ def integrator_steps(folder, vdd, used):
     """int1's output after each window of the drive, bridge and first integrator, with a fixed reference sequence.
 
     Three RST cycles with the drive running come first, as the control does; used[k] is 1 where window k + 1 takes
-    the 120 degree reference. Returns v1 = OUTP - OUTN at RST's fall and at each later sampling instant, and the
-    run's record, which holds the drive's outputs.
+    the 120 degree reference. Returns v1 = OUTP - OUTN at RST's fall and at each later sampling instant.
     """
     release = (RESET_CYCLES * 12 + 0.5) * STEP  # the falling CLK edge in step 11, as the control releases RST
     count = RESET_CYCLES * 12 + 12 * len(used) + 3
@@ -333,21 +330,22 @@ def integrator_steps(folder, vdd, used):
         "xload_ota2 iota2 iota2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58",
         # int2's sampling and feed-forward capacitors with their wire, and the reset wire
         "cload_p v1p 0 0.8p", "cload_n v1n 0 0.8p", "cwire_reset reset 0 40f", "cwire_reset_b reset_b 0 40f",
-        ".save v(v1p) v(v1n) v(drvp) v(drvn)", ".control", "set num_threads=1", f"tran 1n {end:.10e} 0 5n",
+        ".save v(v1p) v(v1n)", ".control", "set num_threads=1", f"tran 1n {end:.10e} 0 5n",
         "write steps.raw", "rusage time", ".endc"]
     run_body(folder, "steps", lines, levels=("hwp_core",))
     record = rawfile.read(Path(folder) / "steps.raw")
     moments = release + 12 * STEP * np.arange(len(used) + 1)
-    return np.interp(moments, record["time"], record["v(v1p)"] - record["v(v1n)"]), record
+    return np.interp(moments, record["time"], record["v(v1p)"] - record["v(v1n)"])
 
 
 def model_corner(folder, vdd, temperature, integrator_run=True, temperatures=TEMPERATURES, noise=True):
     """The model's parameters at this corner or sample, from its block runs.
 
     A short drive run and the bridge's and integrator's AC runs come first. With integrator_run, a transient of the
-    drive, bridge and first integrator then gives the edge charges, int1's leak and its reset level, a run of the
-    bridge from rest its start-up, and the comparator run the offset. The integrator's AC runs
-    take every other temperature, and its impedances are interpolated between them.
+    drive, bridge and first integrator then gives the edge charges, the first window's extra change and int1's
+    reset level, a run of the bridge from rest its start-up, the comparator run the offset and, with noise, the
+    .noise run the noise estimate. The integrator's AC runs take every other temperature, and its impedances are
+    interpolated between them.
     """
     from model import blocks, modulator, sensor
 
@@ -365,13 +363,13 @@ def model_corner(folder, vdd, temperature, integrator_run=True, temperatures=TEM
         # cannot be told from the steps, and none is fitted: the closed-loop runs put it at 0.5 % a window.
         own = temperatures.index(temperature)
         used = np.concatenate([[0], modulator.reference_sequence(1 - sensor.balance(corner), INTEGRATOR_WINDOWS - 1)])
-        v1, _ = integrator_steps(folder, vdd, used)
+        v1 = integrator_steps(folder, vdd, used)
         corner.edge, corner.first_window = sensor.fit_edge(charges[own], gains[own], v1, used)
         corner.v1_reset = v1[0]
         # the charges of the first windows of a conversion from a parked drive, against the steady ones, into a short
         steady = sensor.steady_charges(period, sweep[own])
         cycles = bridge_startup(folder, vdd, period)
-        corner.startup = np.array([[charges[2], charges[4]] for charges in cycles[PARKED_CYCLES:]]) - steady
+        corner.startup = np.array([[window[2], window[4]] for window in cycles[PARKED_CYCLES:]]) - steady
         corner.comparator_offset = blocks.comparator_offset(folder, vdd).model_offset
         if noise:
             corner.noise = blocks.noise(folder, vdd).sigma_window

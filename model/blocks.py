@@ -31,14 +31,6 @@ AVERAGED_CYCLES = 2
 MAXIMUM_STEP = 8e-9
 
 
-def run(folder, name, body, levels=()):
-    """Writes a body file and its deck, runs it and returns the log's text."""
-    path = Path(folder) / f"{name}_body.cir"
-    path.write_text("\n".join(body) + "\n")
-    deck = spicerun.write_deck(folder, name, [], levels=levels, extra=[path])
-    return spicerun.finish(spicerun.start(deck), deck)
-
-
 def read(folder, name):
     try:
         return rawfile.read(Path(folder) / name)
@@ -134,7 +126,7 @@ def comparator_body(name, levels, vdd, options):
 
 
 def decisions(folder, name, levels, vdd, options):
-    run(folder, name, comparator_body(name, levels, vdd, options))
+    spicerun.run_body(folder, name, comparator_body(name, levels, vdd, options))
     record = read(folder, f"{name}.raw")
     moments = (12 * np.arange(len(levels)) + READ_STEP) * STEP
     if record["time"][-1] < moments[-1]:
@@ -269,7 +261,7 @@ def noise(folder, vdd):
     ngspice has no periodic noise analysis and its devices are silent in transient, so this is an estimate: the
     chopper is held in one phase and the drive parked, and the demodulation is applied to the held densities.
     """
-    run(folder, "noise", noise_body(vdd), levels=("hwp_core",))
+    spicerun.run_body(folder, "noise", noise_body(vdd), levels=("hwp_core",))
     capacitors, outputs = read(folder, "noise_capacitors.raw"), read(folder, "noise_outputs.raw")
     transfer = read(folder, "noise_transfer.raw")
     frequency = np.real(transfer["frequency"])
@@ -378,7 +370,7 @@ def supply_current(folder, vdd):
 
     The control's own current is not in it: its output stages are kit buffers on the bench's supply.
     """
-    run(folder, "supply", supply_body(vdd), levels=("hwp_core", "hwp_top"))
+    spicerun.run_body(folder, "supply", supply_body(vdd), levels=("hwp_core", "hwp_top"))
     record = read(folder, "supply.raw")
     start = spicerun.release(record, vdd) + PERIOD
     end = start + AVERAGED_CYCLES * PERIOD

@@ -24,7 +24,7 @@ and D / (N (N + 1) / 2) estimates the share of 60 degree windows, 1 - mu.
 
 | Parameter | Run | Analysis |
 |---|---|---|
-| Drive waveform | hwp_drive into the bridge from rest, one whole period at the corner's temperature; in the modulator and resolution benches the drive of the integrator run below | transient |
+| Drive waveform | hwp_drive into the bridge from rest, its first whole period at the corner's temperature | transient |
 | Bridge transfer | the bridge's admittance from each drive output to the virtual-ground currents at harmonics 1 to 1000, and its output impedance at the odd harmonics to 31, at -40 to 125 C in 15 K steps and at the corner's temperature | AC, one session with the temperature set before each run |
 | Steady charges q60, q120 | the drive's period through the bridge's transfer, loaded by the integrator's input impedance, demodulated by each reference | numpy |
 | Input impedance and g | the first integrator (hwp_bias, hwp_opamp, hwp_chopper, hwp_cint) with its chopper held, at every other temperature, interpolated between | AC |
