@@ -23,6 +23,6 @@ The circuit follows the architecture as fixed by its design reviews, with the de
 | Decimator | D = sum over k of (N - k + 1) BS(k) | D = sum over k of (N - k + 1) R(k), R(k) the reference that window k used | the second integrator sums the windows' references; the decisions are one window late, an offset of 2 mu / (N + 1) (Design failures, Decimator weighted the decisions) |
 | Start-up | RST lasts three cycles with the drive running | six drive cycles precede a conversion that starts from a parked drive: the drive runs in the wait's last three cycles, and RST lasts six when EN rises from idle | three cycles left 4.6 mK at ss_cold in fast mode against review R7's 2.5 (Design failures, First conversion after a parked drive) |
 | Whole-circuit decks' power-up | the control's ten-cycle wait | the modulator and supply decks start from the DC operating point with RST held, and their copy of the control (WAIT_CYCLES = 4, in d_cosim and as kit cells) waits four cycles: the drive's three and one before | processor time: the decimator doubled the supply deck's cost per time point, and the wait was half of that deck; the wait lets a real power-up charge the integrating capacitors from VCM_IN, which the operating point already holds |
-| Supply bench | mean over whole drive cycles of a running conversion | over two cycles, with ngspice's device bypass | processor time; the mean of each of five cycles varied by 0.1 uA in trials of the analog supply run that the resolution bench uses, and bypass moved a logic-only trial's mean current by 0.05 % |
+| Supply bench | mean over whole drive cycles of a running conversion | over two cycles, with ngspice's device bypass | processor time; the mean of each of five cycles varied by 0.1 uA in signoff sim trials at tt of the analog supply run that the resolution bench uses, and bypass moved a logic-only trial's mean current by 0.05 % |
 | Temperature map | third-order, fitted over corners | third-order in ln u, the inverse of a sine-driven bridge's balance, with a shared curvature and the corners' mean line; two-point fit at -25 and 110 C | the smallest residual of the three maps tried (doc Behavioural model, Temperature map) |
 | Figure of merit | energy of a conversion from a supply simulation | the analog blocks' current from a transient of hwp_top with kit-cell control buffers, at every corner; the logic's 2 uA is left out | a supply run with the logic as transistors costs half an hour |

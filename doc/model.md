@@ -34,12 +34,14 @@ and D / (N (N + 1) / 2) estimates the share of 60 degree windows, 1 - mu.
 | Noise n(k) | .noise of hwp_core, the bridge into the first integrator with the chopper held and the drive parked on 60 Ohm, the integrating capacitors' voltage at the odd harmonics to 199 f0, summed with the chopper's weights over a 2 us window | .noise and AC; an estimate, because ngspice has no periodic noise analysis |
 | Conversion energy | hwp_top with its control from kit-cell buffers, two whole cycles of a running conversion, at tt | transient |
 
-The bridge's response is found from its admittances, so it is the linear network's; at tt it reads mu 8e-5 (0.14 K)
-below a transient of the same network, which holds the resistors' voltage coefficient. The drive is simulated at
-the corner's temperature only, so the temperature coefficient of its output resistance (about 60 Ohm, 0.1 % of
-R_WB) is left out of the sweep. The virtual grounds sit at 0.55 V in the bridge's runs. Within a run whose references
-follow the balance the integrator's leak cannot be told from its steps, so none is fitted; the closed-loop fits of
-the modulator bench read 0.5 % a window.
+The bridge's response is found from its admittances, so it is the linear network's; in a scratch comparison at tt,
+before the leaves' extraction of the sign-off runs, it read mu 8e-5 (0.14 K) below a transient of the same network
+driven by the same period, which holds the resistors' voltage coefficient. The drive is simulated at the corner's
+temperature only, so the temperature coefficient of its output resistance (about 60 Ohm, 0.1 % of R_WB) is left out
+of the sweep. The virtual grounds sit at 0.55 V in the bridge's runs. Within a run whose references follow the
+balance the integrator's leak cannot be told from its steps, so none is fitted; the modulator bench's fit of its
+closed-loop run reads 0.53 to 0.59 % a window at tt and ff_hot and -0.36 % at ss_cold (signoff run --release at
+ee90c18, on the extracted leaves).
 
 ## Temperature map
 
