@@ -7,7 +7,7 @@ PYTHON ?= python3
 # Yosys's abc hangs where TMPDIR is long.
 export TMPDIR = /tmp
 
-.PHONY: all layout test signoff clean psr-sweep crossed-corners int2-transfer temperature-map
+.PHONY: all layout test signoff clean psr-sweep psr-whole crossed-corners int2-transfer temperature-map
 
 all: build/cosim/hwp_control build/logic/hwp_control_bench build/logic/hwp_control_reset \
   build/synth/hwp_control.spice build/synth/hwp_control_decks.spice build/core/hwp_core.spice layout
@@ -45,7 +45,7 @@ build/synth/%.spice: build/synth/%.json rtl/spice_netlist.py
 
 # drawn leaves and the core, each written only when clean in Magic's full rules
 # Magic runs in build/layout, so that its own files land there; errors go to stderr, the rest to magic.log.
-DRAWN = hwp_bridge hwp_cint hwp_bias hwp_chopper hwp_opamp hwp_core
+DRAWN = hwp_bridge hwp_cint hwp_bias hwp_chopper hwp_opamp hwp_rail hwp_core
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: $(DRAWN:%=build/layout/%.gds)
@@ -55,7 +55,7 @@ $(DRAWN:%=build/layout/%.gds) &: layout/hwp_core.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/hwp_core.tcl < /dev/null > magic.log
 
 # the core's schematic with its leaves, for the core's own configuration, without the estimated wire loads
-CORE_LEAVES = hwp_bias hwp_bridge hwp_opamp hwp_chopper hwp_cint
+CORE_LEAVES = hwp_bias hwp_rail hwp_bridge hwp_opamp hwp_chopper hwp_cint
 build/core/hwp_core.spice: $(CORE_LEAVES:%=cells/%.spice) cells/hwp_core.spice
 	mkdir -p $(@D)
 	cat $(CORE_LEAVES:%=cells/%.spice) > $@
@@ -82,6 +82,15 @@ psr-sweep: all
 	HWP_PSR_SWEEP=1 HWP_PSR_JOBS=$(PSR_JOBS) signoff sim signoff/hacwienphase.toml psr --corner tt \
 	  --out build/psr-sweep/typical -j 2 | tee -a build/psr-sweep.log; \
 	$(PYTHON) benches/psr/record_sweep.py build/psr-sweep "$$name"
+
+# the psr bench's split against one deck of hwp_drive and hwp_core together, at each corner's worst timing
+# It writes build/psr-whole.log; Supply rejection records the result.
+psr-whole: all
+	rm -rf build/psr-whole
+	mkdir -p build
+	status=0; HWP_PSR_WHOLE=1 HWP_PSR_JOBS=$(PSR_JOBS) signoff sim signoff/hacwienphase.toml psr \
+	  --corner tt,ss_cold,ff_hot --samples 0 --out build/psr-whole -j 3 > build/psr-whole.log 2>&1 || status=1; \
+	cat build/psr-whole.log; exit $$status
 
 # the second integrator's block bench at the locked corners, outside CI
 int2-transfer: all

@@ -1,17 +1,19 @@
 first op-amp open-loop gain against output level
 .include ../cells/hwp_bias.spice
+.include ../cells/hwp_rail.spice
 .include ../cells/hwp_opamp.spice
 
 vsupply vdd 0 {vdd}
 
-* bias, with the ota2 mirror on its diode load
-xbias vdd 0 iopamp iota2 vcm_in vcm_out hwp_bias
+* rail and bias, with the ota2 mirror on its diode load
+* The op-amp runs from VDDA, the rail's drop below VDD, and the test points stay 250 mV from VDD and VSS.
+xrail vdd 0 vdda rst rsta hwp_rail
+xbias vdda 0 iopamp iota2 vcm_in vcm_out hwp_bias
 xloadota2 iota2 iota2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * reset clamps open
 vrst rst 0 0
-vrstb rstb 0 {vdd}
-xopamp vdd 0 inp inn outp outn cmref iopamp rst rstb hwp_opamp
+xopamp vdda 0 inp inn outp outn cmref iopamp rst rsta hwp_opamp
 
 * outputs' next-stage and integrating-capacitor loads
 cloadp outp 0 4p
@@ -46,13 +48,15 @@ vinjn injn 0 dc 0 ac -0.5
 
 .control
 set num_threads=1
-save outp outn inp inn vdd cmref vcm_out i(vsupply)
+save outp outn inp inn vdd vdda cmref vcm_out i(vsupply)
 * midscale, both outputs at VDD/2
 op
 let isupply_ua = -i(vsupply)*1e6
 let cm_ref_shift_mv = (v(cmref) - v(vcm_out))*1e3
 echo "bench_supply_ua = $&isupply_ua"
 echo "cm_ref_shift_mv = $&cm_ref_shift_mv"
+let vdda_mid_v = v(vdda)
+echo "vdda_v = $&vdda_mid_v"
 let vhigh = v(vdd) - 0.25
 set vh = $&vhigh
 ac lin 1 10 10

@@ -1,13 +1,15 @@
 first integrator input impedance at 500 kHz, chopper held
 .include ../cells/hwp_bias.spice
+.include ../cells/hwp_rail.spice
 .include ../cells/hwp_opamp.spice
 .include ../cells/hwp_chopper.spice
 .include ../cells/hwp_cint.spice
 
 vsupply vdd 0 {vdd}
 
-* bias, with the ota2 mirror on its diode load
-xbias vdd 0 iopamp iota2 vcm_in vcm_out hwp_bias
+* rail and bias, with the ota2 mirror on its diode load
+xrail vdd 0 vdda rst rsta hwp_rail
+xbias vdda 0 iopamp iota2 vcm_in vcm_out hwp_bias
 xloadota2 iota2 iota2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * chopper held with CHOPP low, reset open, both through kit inverters
@@ -18,7 +20,7 @@ xinvrst logic_high 0 0 vdd vdd rst sky130_fd_sc_hd__inv_1
 xinvrstb 0 0 0 vdd vdd rstb sky130_fd_sc_hd__inv_1
 xchopper vdd 0 chopp chopn inp inn outp outn c1i c1o c2i c2o hwp_chopper
 xcint vdd 0 c1i c1o c2i c2o inp inn outp outn vcm_in rst rstb hwp_cint
-xopamp vdd 0 inp inn outp outn vcm_out iopamp rst rstb hwp_opamp
+xopamp vdda 0 inp inn outp outn vcm_out iopamp rst rsta hwp_opamp
 
 * next stage and routing on the outputs
 * During the int1 sample each output carries int2's sampling and feed-forward capacitors (0.2 and 0.5 pF), their

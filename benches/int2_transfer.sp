@@ -1,5 +1,6 @@
 second integrator charge transfer, gain and loss per cycle
 .include ../cells/hwp_bias.spice
+.include ../cells/hwp_rail.spice
 .include ../cells/hwp_ota2.spice
 .include ../cells/hwp_int2.spice
 .include ../cells/hwp_comparator.spice
@@ -13,9 +14,10 @@ vsupply vdd 0 {vdd}
 * OTA2 on its own supply branch for its current
 vsupply_ota2 vdd vdd_ota2 0
 
-* bias, with the first op-amp's mirror on its diode load
-xbias vdd 0 iopamp iota2 vcm_in vcm_out hwp_bias
-xloadopamp iopamp iopamp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* rail and bias, with the first op-amp's mirror on its diode load
+xrail vdd 0 vdda rst rsta hwp_rail
+xbias vdda 0 iopamp iota2 vcm_in vcm_out hwp_bias
+xloadopamp iopamp iopamp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * control outputs, as the logic drives them on the CLK edges
 * A cycle is 12 steps from the rising edge of step 0: PHI2 in step 0, LATCH in steps 1 to 6, PHI1 from step 8 to

@@ -1,5 +1,6 @@
 first op-amp common-mode feedback loop
 .include ../cells/hwp_bias.spice
+.include ../cells/hwp_rail.spice
 .include ../cells/hwp_bridge.spice
 .include ../cells/hwp_opamp.spice
 .include ../cells/hwp_chopper.spice
@@ -7,8 +8,9 @@ first op-amp common-mode feedback loop
 
 vsupply vdd 0 {vdd}
 
-* bias, with the ota2 mirror on its diode load
-xbias vdd 0 iopamp iota2 vcm_in vcm_out hwp_bias
+* rail and bias, with the ota2 mirror on its diode load
+xrail vdd 0 vdda rst rsta hwp_rail
+xbias vdda 0 iopamp iota2 vcm_in vcm_out hwp_bias
 xloadota2 iota2 iota2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * bridge, drive held at DC through the drive's output resistance
@@ -43,7 +45,7 @@ lout outp outn 1e9
 * A second, weak and positive CM path runs through Cint, the floating virtual grounds and the tail's output
 * resistance; it stays closed here, so the figure is wrong in sign below about 100 kHz but exact near crossover.
 vref vcm_out vcm_ref dc 0 ac 1
-xopamp vdd 0 inp inn outp outn vcm_ref iopamp rst rstb hwp_opamp
+xopamp vdda 0 inp inn outp outn vcm_ref iopamp rst rsta hwp_opamp
 
 .control
 set num_threads=1

@@ -1,5 +1,6 @@
 first integrator differential loop gain, integrating phase
 .include ../cells/hwp_bias.spice
+.include ../cells/hwp_rail.spice
 .include ../cells/hwp_bridge.spice
 .include ../cells/hwp_opamp.spice
 .include ../cells/hwp_chopper.spice
@@ -7,8 +8,9 @@ first integrator differential loop gain, integrating phase
 
 vsupply vdd 0 {vdd}
 
-* bias, with the ota2 mirror on its diode load
-xbias vdd 0 iopamp iota2 vcm_in vcm_out hwp_bias
+* rail and bias, with the ota2 mirror on its diode load
+xrail vdd 0 vdda rst rsta hwp_rail
+xbias vdda 0 iopamp iota2 vcm_in vcm_out hwp_bias
 xloadota2 iota2 iota2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * bridge, drive held at DC through the drive's output resistance
@@ -51,14 +53,16 @@ vinjn myn mxn dc 0 ac 0
 vmxn mxn inn 0
 iinjn 0 myn dc 0 ac 0
 
-xopamp vdd 0 inp inn outp outn vcm_out iopamp rst rstb hwp_opamp
+xopamp vdda 0 inp inn outp outn vcm_out iopamp rst rsta hwp_opamp
 
 .control
 set num_threads=1
-save vgp vgn inp inn i(vmyp) i(vmyn) i(vmxp) i(vmxn) i(vsupply) outp outn
+save vgp vgn inp inn i(vmyp) i(vmyn) i(vmxp) i(vmxn) i(vsupply) outp outn vdda
 op
 let isupply_ua = -i(vsupply)*1e6
 echo "bench_supply_ua = $&isupply_ua"
+let vdda_v = v(vdda)
+echo "vdda_v = $&vdda_v"
 * voltage injection
 alter vinjp ac = 0.5
 alter vinjn ac = -0.5

@@ -1,14 +1,16 @@
 second integrator differential loop gain, integrating phase
 .include ../cells/hwp_bias.spice
+.include ../cells/hwp_rail.spice
 .include ../cells/hwp_ota2.spice
 .include ../cells/hwp_int2.spice
 .include ../cells/hwp_comparator.spice
 
 vsupply vdd 0 {vdd}
 
-* bias, with the first op-amp's mirror on its diode load
-xbias vdd 0 iopamp iota2 vcm_in vcm_out hwp_bias
-xloadopamp iopamp iopamp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* rail and bias, with the first op-amp's mirror on its diode load
+xrail vdd 0 vdda rst rsta hwp_rail
+xbias vdda 0 iopamp iota2 vcm_in vcm_out hwp_bias
+xloadopamp iopamp iopamp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * switches held in PHI2, reset open, latch low, through kit inverters
 vlogic_high logic_high 0 {vdd}

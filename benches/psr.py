@@ -16,16 +16,21 @@ EDGE = 0.2e-9
 RESET_EDGE = 36.5  # RST falls here, in CLK periods: the falling edge in step 11 of the third cycle, as the control does
 WINDOWS = 20
 DRIVE_WINDOWS = (0, 0, 1, 1)  # windows of the drive run with the 120 degree reference
-RIPPLE_START = 5e-6
+RIPPLE_START = 2e-6  # about nine time constants of the slowest rail filter (VDRV at ss_cold) before RST falls
 DELAYS = (0.0, 8.333e-9, 16.667e-9, 25e-9, 33.333e-9, 41.667e-9)
 GROUND_PHASES = (1, -1)
 NULL_LIMIT = 0.002
 WORST = spicerun.ROOT / "benches/psr/worst.csv"
-BLOCKS = {"opamp": ["xopamp"], "switches": ["xchopper", "xcint", "xbridge", "reset"], "bias": ["xbias"]}
+BLOCKS = {"opamp": ["xopamp"], "switches": ["xchopper", "xcint", "xbridge", "reset"], "bias": ["xbias"],
+          "rail": ["xrail"]}
+FILTER = re.compile(r"^(xrfilt|xcfilt|xcgate|cw_vdrv)", re.I)  # hwp_drive's supply filter, between VDD, VDRV and VSS
 
 
 def split_core(rippled):
-    """hwp_core's instances written out, each on the rippled or the quiet rails as the split asks."""
+    """hwp_core's instances written out, each on the rippled or the quiet rails as the split asks.
+
+    The blocks on VDDA take it from the rail, wherever the split puts the rail.
+    """
     text = (spicerun.ROOT / "cells/hwp_core.spice").read_text()
     header = re.search(r"(?im)^\.subckt\s+hwp_core\s+(.*)$", text)[1].split()
     ports = {"DRVP": "DRVP", "DRVN": "DRVN", "CHOPP": "CHOPP", "CHOPN": "CHOPN", "RST": "reset", "RSTB": "reset_b",
@@ -33,7 +38,9 @@ def split_core(rippled):
     lines = []
     for line in re.findall(r"(?im)^[xc]\S*\s.*$", text):
         words = line.split()
-        rails = ("VDD", "VSS") if words[0].lower() in rippled else ("VDDQ", "VSSQ")
+        # the wire loads lie on the chip's rails, whatever the split moves
+        wire = words[0].lower().startswith("cw_")
+        rails = ("VDD", "VSS") if wire or words[0].lower() in rippled else ("VDDQ", "VSSQ")
         nodes = []
         for word in words[1:]:
             upper = word.upper()
@@ -67,6 +74,20 @@ def copy_subcircuit(folder, rippled):
     return path
 
 
+def drive_filter():
+    """hwp_drive's supply filter from the copy's VDD to a VDRV of its own, as its lines stand in the cell."""
+    text = (spicerun.ROOT / "cells/hwp_drive.spice").read_text()
+    names = {"VDD": "vdd_copy", "VSS": "vss_copy", "VDRV": "vdrv_copy"}
+    lines = []
+    for line in text.splitlines():
+        words = line.split("$")[0].split()
+        if words and FILTER.match(words[0]):
+            lines.append(" ".join([words[0]] + [names.get(word.upper(), word) for word in words[1:]]))
+    if len(lines) < 3:
+        sys.exit("hwp_drive holds no supply filter (xrfilt, xcfilt, xcgate)")
+    return lines
+
+
 def waves(used, retimed):
     """Drive and reference PWL for three reset cycles and the windows of used (1 = 120 degrees).
 
@@ -96,32 +117,38 @@ def rails(ripple, level=1, dummy=False):
     delay, phase = ripple
     start = RIPPLE_START + delay
     # 100 mV peak to peak on VDD and 50 mV on ground, square at 20 MHz with 1 ns edges
-    lines += [f"vripple vdd_copy ripple_node pulse({-0.05 * level} {0.05 * level} {start:.10e} 1n 1n 24n 50n)",
-              f"vground vss_copy 0 pulse({-0.025 * level * phase} {0.025 * level * phase} {start:.10e} 1n 1n 24n 50n)"]
+    # A pulse source sits at its low level before it starts. A second source lifts that level to the square's mean
+    # until the first edge, so the supplies' mean takes no step that the rails' filters would still be settling.
+    def square(name, plus, minus, amplitude):
+        return [f"v{name} {plus} {name}_mean pulse({-amplitude} {amplitude} {start:.10e} 1n 1n 24n 50n)",
+                f"v{name}_mean {name}_mean {minus} pwl(0 {amplitude} {start:.10e} {amplitude} {start + 1e-9:.10e} 0)"]
+    lines += square("ripple", "vdd_copy", "ripple_node", 0.05 * level)
+    lines += square("ground", "vss_copy", "0", 0.025 * level * phase)
     if dummy:
-        lines += [f"vdummy dummy_source 0 pulse(-0.05 0.05 {start:.10e} 1n 1n 24n 50n)",
-                  "rdummy dummy_source dummy 1k", "cdummy dummy 0 1p"]
+        lines += square("dummy", "dummy_source", "0", 0.05) + ["rdummy dummy_source dummy 1k", "cdummy dummy 0 1p"]
     return lines
 
 
 def core_body(folder, name, used, ripple, dummy=False):
-    """hwp_core on the copy's rails, its bridge and chopper driven by kit inverters on the clean rails.
+    """hwp_core on the copy's rails, its bridge and chopper driven by kit inverters on the copy's VSS and on a
+    VDRV of its own, filtered from the copy's VDD as hwp_drive's is.
 
     With dummy, the ripple drives only a resistor and capacitor beside the core, which sits on clean rails: the run
     takes the rippled run's time steps, and its difference from the clean run is the deck's null.
     """
     drive, reference = waves(used, retimed=True)
     lines = [".param tstep=166.6667n", ".options reltol=3e-4 trtol=20 klu",
-             f"vdrive drv 0 pwl({drive})", f"vreference chop 0 pwl({reference})",
-             f"vreset rst 0 pwl(0 {{vdd}} {RESET_EDGE * STEP:.10e} {{vdd}} {RESET_EDGE * STEP + EDGE:.10e} 0)",
-             # the drive block's output stages, as kit inverters
-             "xdrvb drv vss_clean vss_clean vdd_clean vdd_clean drvb sky130_fd_sc_hd__inv_2",
-             "xdrvp drvb vss_clean vss_clean vdd_clean vdd_clean drvp sky130_fd_sc_hd__inv_16",
-             "xdrvn drv vss_clean vss_clean vdd_clean vdd_clean drvn sky130_fd_sc_hd__inv_16",
-             "xchopb chop vss_clean vss_clean vdd_clean vdd_clean chopb sky130_fd_sc_hd__inv_2",
-             "xchopp chopb vss_clean vss_clean vdd_clean vdd_clean chopp sky130_fd_sc_hd__inv_8",
-             "xchopn chop vss_clean vss_clean vdd_clean vdd_clean chopn sky130_fd_sc_hd__inv_8",
-             "xcopy vdd_copy vss_copy vdd_clean vss_clean drvp drvn chopp chopn rst v1p v1n psr_copy"]
+             f"vdrive drv vss_copy pwl({drive})", f"vreference chop vss_copy pwl({reference})",
+             f"vreset rst vss_copy pwl(0 {{vdd}} {RESET_EDGE * STEP:.10e} {{vdd}} {RESET_EDGE * STEP + EDGE:.10e} 0)"]
+    lines += drive_filter()
+    # the drive block's output stages, as kit inverters
+    lines += ["xdrvb drv vss_copy vss_copy vdrv_copy vdrv_copy drvb sky130_fd_sc_hd__inv_2",
+              "xdrvp drvb vss_copy vss_copy vdrv_copy vdrv_copy drvp sky130_fd_sc_hd__inv_16",
+              "xdrvn drv vss_copy vss_copy vdrv_copy vdrv_copy drvn sky130_fd_sc_hd__inv_16",
+              "xchopb chop vss_copy vss_copy vdrv_copy vdrv_copy chopb sky130_fd_sc_hd__inv_2",
+              "xchopp chopb vss_copy vss_copy vdrv_copy vdrv_copy chopp sky130_fd_sc_hd__inv_8",
+              "xchopn chop vss_copy vss_copy vdrv_copy vdrv_copy chopn sky130_fd_sc_hd__inv_8",
+              "xcopy vdd_copy vss_copy vdd_clean vss_clean drvp drvn chopp chopn rst v1p v1n psr_copy"]
     # The clean run has no ripple sources: even at zero amplitude they set a breakpoint at each edge, which cost it
     # two thirds of its time points. The null run bounds what the rippled run's other time steps move.
     lines += rails(ripple, 0 if dummy else 1, dummy)
@@ -140,7 +167,7 @@ def drive_body(folder, name, ripple):
              "vclock clock_source 0 pulse(0 {vdd} 0 0.2n 0.2n {0.5*tstep-0.2n} {tstep})",
              "xclock clock_source 0 0 vdd_bench vdd_bench clk sky130_fd_sc_hd__clkbuf_4",
              "vbench vdd_bench 0 {vdd}",
-             f"vdrive drv 0 pwl({drive})", f"vreference chop 0 pwl({reference})",
+             f"vdrive drv vss_copy pwl({drive})", f"vreference chop vss_copy pwl({reference})",
              "xdrive vdd_copy vss_copy clk drv chop drvp drvn chopp chopn hwp_drive",
              "xbridge vss_copy drvp drvn vgp vgn hwp_bridge",
              "vcurrent_p vgp vcm_in 0", "vcurrent_n vgn vcm_in 0",
@@ -155,6 +182,26 @@ def drive_body(folder, name, ripple):
     end = (RESET_EDGE + 12 * len(DRIVE_WINDOWS) + 3) * STEP
     lines += [".save v(drvp) v(chopp) v(vss_copy) i(vcurrent_p) i(vcurrent_n)", ".control", "set num_threads=1",
               f"tran 1n {end:.10e} 0 5n", f"write {name}.raw", "rusage time", ".endc"]
+    path = Path(folder) / f"{name}_body.cir"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def whole_body(folder, name, used, ripple):
+    """hwp_drive and hwp_core together on the copy's rails, the drive retiming DRV and CHOP from the CLK."""
+    drive, reference = waves(used, retimed=False)
+    lines = [".param tstep=166.6667n", ".options reltol=3e-4 trtol=20 klu",
+             "vclock clock_source 0 pulse(0 {vdd} 0 0.2n 0.2n {0.5*tstep-0.2n} {tstep})",
+             "xclock clock_source 0 0 vdd_bench vdd_bench clk sky130_fd_sc_hd__clkbuf_4",
+             "vbench vdd_bench 0 {vdd}",
+             f"vdrive drv vss_copy pwl({drive})", f"vreference chop vss_copy pwl({reference})",
+             f"vreset rst vss_copy pwl(0 {{vdd}} {RESET_EDGE * STEP:.10e} {{vdd}} {RESET_EDGE * STEP + EDGE:.10e} 0)",
+             "xdrive vdd_copy vss_copy clk drv chop drvp drvn chopp chopn hwp_drive",
+             "xcopy vdd_copy vss_copy vdd_clean vss_clean drvp drvn chopp chopn rst v1p v1n psr_copy"]
+    lines += rails(ripple) if ripple else rails((0.0, 1), level=0)
+    end = (RESET_EDGE + 12 * len(used) + 3) * STEP
+    lines += [".save v(v1p) v(v1n)", ".control", "set num_threads=1", f"tran 1n {end:.10e} 0 5n",
+              f"write {name}.raw", "rusage time", ".endc"]
     path = Path(folder) / f"{name}_body.cir"
     path.write_text("\n".join(lines) + "\n")
     return path
@@ -208,7 +255,8 @@ def main():
     folder, vdd = Path(signoff["dir"]), float(signoff["vdd"])
     seed = os.environ.get("SIGNOFF_SEED", "")
     sweep = os.environ.get("HWP_PSR_SWEEP") == "1"
-    split = os.environ.get("HWP_PSR_RIPPLED", "opamp,switches,bias,drive").split(",")
+    whole = os.environ.get("HWP_PSR_WHOLE") == "1"
+    split = os.environ.get("HWP_PSR_RIPPLED", "opamp,switches,bias,rail,drive").split(",")
     rippled = set()
     for block in split:
         if block not in BLOCKS and block != "drive":
@@ -243,6 +291,13 @@ def main():
         drives |= {f"drive{index}": drive_body(folder, f"drive{index}", case) for index, case in enumerate(cases)}
         decks |= {name: spicerun.write_deck(folder, f"psr_{name}", [], levels=(), extra=[body])
                   for name, body in drives.items()}
+    # The whole deck checks the split's sum once a corner, outside CI. Its clean run keeps zero-amplitude ripple
+    # sources, as the drive's does.
+    if whole:
+        bodies = {"whole_clean": whole_body(folder, "whole_clean", used, None)}
+        bodies |= {f"whole{index}": whole_body(folder, f"whole{index}", used, case) for index, case in enumerate(cases)}
+        decks |= {name: spicerun.write_deck(folder, f"psr_{name}", [], levels=(), extra=[copy, body])
+                  for name, body in bodies.items()}
     # one deck at a time unless asked: the sign-off already runs four benches at once
     spicerun.run_all(list(decks.values()), int(os.environ.get("HWP_PSR_JOBS", 1)))
 
@@ -272,6 +327,16 @@ def main():
         results.append((delay, phase, core + drive, core, drive, change))
         print(f"case: delay {delay * 1e9:.2f} ns, ground {'in phase' if phase > 0 else 'in antiphase'}, "
               f"shift {core + drive:.5f} deg (core {core:.5f}, drive {drive:.5f}), skew change {change * 1e12:.2f} ps")
+    if whole:
+        whole_clean = increments(rawfile.read(folder / "whole_clean.raw"))
+        whole_scale = per_degree(whole_clean, used)
+        for index, (delay, phase, shift, *_) in enumerate(results):
+            together = (increments(rawfile.read(folder / f"whole{index}.raw")).mean() - whole_clean.mean()) / whole_scale
+            print(f"whole: delay {delay * 1e9:.2f} ns, ground {'in phase' if phase > 0 else 'in antiphase'}, "
+                  f"shift {together:.5f} deg against the split's {shift:.5f}")
+            if index == 0:
+                print(f"whole_shift_deg = {together:.5f}")
+                print(f"whole_difference_deg = {together - shift:.5f}")
     key = f"{signoff['corner']}/seed{seed}" if seed else signoff["corner"]
     with open(folder / "psr_cases.csv", "w") as table:
         table.write("case,delay_ns,ground,shift_deg,core_deg,drive_deg,skew_change_ps\n")

@@ -275,7 +275,7 @@ def integrator_ac(folder, vdd, temperatures):
     """The first integrator with its chopper held: half-circuit input impedance at the odd harmonics, and its
     transimpedance from the differential input current to OUTP - OUTN, at each temperature."""
     lines = ["vsupply vdd 0 {vdd}",
-             "xbias vdd 0 iopamp iota2 vcm_in vcm_out hwp_bias",
+             "xrail vdd 0 vdda rst rsta hwp_rail", "xbias vdda 0 iopamp iota2 vcm_in vcm_out hwp_bias",
              "xload_ota2 iota2 iota2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58",
              "vlogic_high logic_high 0 {vdd}",
              "xinvert_chopp logic_high 0 0 vdd vdd chopp sky130_fd_sc_hd__inv_1",
@@ -284,7 +284,7 @@ def integrator_ac(folder, vdd, temperatures):
              "xinvert_rstb 0 0 0 vdd vdd rstb sky130_fd_sc_hd__inv_1",
              "xchopper vdd 0 chopp chopn inp inn outp outn c1i c1o c2i c2o hwp_chopper",
              "xcint vdd 0 c1i c1o c2i c2o inp inn outp outn vcm_in rst rstb hwp_cint",
-             "xopamp vdd 0 inp inn outp outn vcm_out iopamp rst rstb hwp_opamp",
+             "xopamp vdda 0 inp inn outp outn vcm_out iopamp rst rsta hwp_opamp",
              # int2's sampling and feed-forward capacitors with their wire
              "cload_p outp 0 1p", "cload_n outn 0 1p",
              "lvgp inp vcm_in 1e9", "lvgn inn vcm_in 1e9", "lout outp outn 1e9",

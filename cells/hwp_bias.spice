@@ -34,10 +34,16 @@ xmo2 IOPAMP ngate VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.5
 xmo3 IOPAMP ngate VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ IOPAMP unit 3
 xmo4 IOPAMP ngate VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ IOPAMP unit 4
 xmo5 IOPAMP ngate VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ IOPAMP unit 5
-xmt1 IOTA2 ngate VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ IOTA2 unit 1 of 2
-xmt2 IOTA2 ngate VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ IOTA2 unit 2
+xmt1 IOTA2 tgate VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ IOTA2 unit 1 of 2
+xmt2 IOTA2 tgate VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ IOTA2 unit 2
 xmnd1 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ dummy at the left end of the row
 xmnd2 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ dummy at the right end of the row
+
+* OTA2's sink gate
+* OTA2 stays on VDD, and its diode makes the IOTA2 drains follow VDD's edges. Through the overlap of a shared gate
+* that would reach the op-amp's bias, so the IOTA2 units have a gate of their own, filtered from ngate.
+xrtg ngate VDD tgate VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42    $ triode, about 150 kOhm
+xctg tgate VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15                                              $ about 0.5 pF: corner near 2 MHz, a few hundred fF of overlap charge stays on it
 
 * start-up
 * Sense starts at VSS with the supply, so kick is high and xms pulls the PMOS gates down. Once the core runs,

@@ -1,12 +1,17 @@
 .subckt hwp_drive VDD VSS CLK DRV CHOP DRVP DRVN CHOPP CHOPN
 
 * drive supply filter
-* 3 kOhm and 34 pF put the corner near 1.6 MHz (2 MHz with resistors and capacitors low).
+* 3 kOhm and 117 pF put the corner near 0.45 MHz (0.55 MHz with resistors and capacitors low). Gate capacitance
+* under the MIM units gives three quarters of it in the MIM units' area.
 xrfilt VDD VDRV sky130_fd_pr__res_generic_po w=2 l=128          $ about 3 kOhm, wide for current
 xcfilt1 VDRV VSS sky130_fd_pr__cap_mim_m3_1 w=65 l=65           $ 8.5 pF unit of four
 xcfilt2 VDRV VSS sky130_fd_pr__cap_mim_m3_1 w=65 l=65           $ unit 2
 xcfilt3 VDRV VSS sky130_fd_pr__cap_mim_m3_1 w=65 l=65           $ unit 3
 xcfilt4 VDRV VSS sky130_fd_pr__cap_mim_m3_1 w=65 l=65           $ unit 4
+xcgate1 VSS VDRV VSS VSS sky130_fd_pr__nfet_01v8 w=240 l=11 nf=4 ad=34.8 as=52.2 pd=241.2 ps=361.7    $ 20.8 pF of gate in inversion under MIM unit 1
+xcgate2 VSS VDRV VSS VSS sky130_fd_pr__nfet_01v8 w=240 l=11 nf=4 ad=34.8 as=52.2 pd=241.2 ps=361.7    $ under unit 2
+xcgate3 VSS VDRV VSS VSS sky130_fd_pr__nfet_01v8 w=240 l=11 nf=4 ad=34.8 as=52.2 pd=241.2 ps=361.7    $ under unit 3
+xcgate4 VSS VDRV VSS VSS sky130_fd_pr__nfet_01v8 w=240 l=11 nf=4 ad=34.8 as=52.2 pd=241.2 ps=361.7    $ under unit 4
 
 * falling-edge clock
 xclkinv CLK VSS VSS VDRV VDRV clkb sky130_fd_sc_hd__clkinv_2
@@ -29,10 +34,10 @@ xpredn2p pdn2 pdn1 VDRV VDRV sky130_fd_pr__pfet_01v8_hvt w=12 l=0.15 nf=12 ad=1.
 
 * bridge drive output inverters
 * R_on of at most 64 ohm at ss_cold; the standard PMOS has 1.14 V threshold there, hence its width.
-xdrvpp DRVP pdp2 VDRV VDRV sky130_fd_pr__pfet_01v8 w=96 l=0.15 ad=13.92 as=15.66 pd=100.6 ps=113.2   $ 16 fingers of 6, about 47 ohm at ss_cold
-xdrvpn DRVP pdp2 VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=3.48 as=4.06 pd=27.5 ps=32.1          $ 12 fingers of 2, about 33 ohm at ss_cold, sized for equal edges
-xdrvnp DRVN pdn2 VDRV VDRV sky130_fd_pr__pfet_01v8 w=96 l=0.15 ad=13.92 as=15.66 pd=100.6 ps=113.2   $ matched to xdrvpp
-xdrvnn DRVN pdn2 VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=3.48 as=4.06 pd=27.5 ps=32.1          $ matched to xdrvpn
+xdrvpp DRVP pdp2 VDRV VDRV sky130_fd_pr__pfet_01v8 w=96 l=0.15 nf=16 ad=13.92 as=15.66 pd=100.6 ps=113.2   $ 16 fingers of 6, about 47 ohm at ss_cold
+xdrvpn DRVP pdp2 VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=12 ad=3.48 as=4.06 pd=27.5 ps=32.1          $ 12 fingers of 2, about 33 ohm at ss_cold, sized for equal edges
+xdrvnp DRVN pdn2 VDRV VDRV sky130_fd_pr__pfet_01v8 w=96 l=0.15 nf=16 ad=13.92 as=15.66 pd=100.6 ps=113.2   $ matched to xdrvpp
+xdrvnn DRVN pdn2 VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=12 ad=3.48 as=4.06 pd=27.5 ps=32.1          $ matched to xdrvpn
 
 * chopper drive
 xchopp1 qchop VSS VSS VDRV VDRV cpp1 sky130_fd_sc_hd__inv_2

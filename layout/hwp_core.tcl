@@ -481,9 +481,22 @@ proc draw_hwp_bias {} {
         rect metal1 [expr {$x - 4.26}] 0.3 [expr {$x - 4.03}] [expr {$y_nmos - 2.0}]
         rect metal1 [expr {$x - 4.26}] [expr {$y_nmos + 1.7}] [expr {$x - 3.98}] [expr {$y_nmos + 2.235}]
     }
-    # ngate bar, with the diode xmn2 tied to it
-    rect metal1 [expr {$x_nmos(xmo1) - 3.98}] [expr {$y_nmos + 2.005}] [expr {$x_nmos(xmo5) + 3.98}] [expr {$y_nmos + 2.235}]
+    # ngate bar from xmo2 to xmo4, with the diode xmn2 tied to it; it reaches xmo1 and xmo5 on metal2 over the
+    # IOTA2 units, whose gate pads rise to the tgate line
+    set y_bar [expr {$y_nmos + 2.12}]
+    rect metal1 [expr {$x_nmos(xmo2) - 4.9}] [expr {$y_nmos + 2.005}] [expr {$x_nmos(xmo4) + 3.98}] [expr {$y_nmos + 2.235}]
     rect metal1 [expr {$x_nmos(xmn2) - 4.26}] [expr {$y_nmos + 1.7}] [expr {$x_nmos(xmn2) - 3.98}] [expr {$y_nmos + 2.235}]
+    set x_ngate_drop [expr {$x_nmos(xmo5) + 2.0}]
+    foreach x [list $x_nmos(xmo1) $x_nmos(xmo4) $x_ngate_drop] {
+        via1 $x $y_bar
+    }
+    rect metal2 $x_nmos(xmo1) [expr {$y_bar - 0.15}] [expr {$x_nmos(xmt1) + 4.715}] [expr {$y_bar + 0.15}]
+    rect metal2 $x_nmos(xmo4) [expr {$y_bar - 0.15}] $x_ngate_drop [expr {$y_bar + 0.15}]
+    set y_tgate 6.9
+    foreach name {xmt1 xmt2} {
+        set x $x_nmos($name)
+        rect metal1 [expr {$x - 0.15}] [expr {$y_nmos + 2.005}] [expr {$x + 0.15}] [expr {$y_tgate + 0.15}]
+    }
     # output tracks; IOTA2 lies inside the span of IOPAMP, so both reach the bottom edge
     set y_iopamp [expr {$y_nmos + 0.5}]
     set y_iota2 [expr {$y_nmos - 0.5}]
@@ -593,6 +606,47 @@ proc draw_hwp_bias {} {
     via2 113.0 3.8
     rect metal2 112.85 0.3 113.15 3.8
     via1 113.0 0.4
+
+    # OTA2's sink gate filter, right of the start-up: xrtg under xctg
+    # ngate comes over on metal3 under the start-up, below xcsense's reach (capm.11); tgate on metal1 between the rows.
+    set x_rtg 132.0
+    set y_rtg 4.0
+    set g [hwp_opamp_mos n 0.42 10 1 top]
+    device_centred xrtg nfet_01v8 $x_rtg $y_rtg w 0.42 l 10 nf 1 botc 0
+    set y_rtg_sd [expr {$y_rtg + ([dict get $g lo] + [dict get $g hi]) / 2.0}]
+    lassign [dict get $g strips] drain source
+    set x_drain [expr {$x_rtg + $drain}]
+    set x_source [expr {$x_rtg + $source}]
+    set y_ngate_run 1.8
+    via2 $x_ngate_drop $y_bar
+    rect metal3 [expr {$x_ngate_drop - 0.2}] [expr {$y_ngate_run - 0.2}] [expr {$x_ngate_drop + 0.2}] $y_bar
+    rect metal3 [expr {$x_ngate_drop - 0.2}] [expr {$y_ngate_run - 0.2}] [expr {$x_drain + 0.2}] [expr {$y_ngate_run + 0.2}]
+    rect metal3 [expr {$x_drain - 0.2}] [expr {$y_ngate_run - 0.2}] [expr {$x_drain + 0.2}] $y_rtg_sd
+    hwp_core_stack $x_drain $y_rtg_sd
+    # source up to the tgate line, which runs back to the IOTA2 units
+    via1 $x_source $y_rtg_sd
+    via1 $x_source $y_tgate
+    rect metal2 [expr {$x_source - 0.15}] $y_rtg_sd [expr {$x_source + 0.15}] $y_tgate
+    rect metal1 [expr {$x_nmos(xmt1) - 0.15}] [expr {$y_tgate - 0.15}] [expr {$x_source + 0.15}] [expr {$y_tgate + 0.15}]
+    # gate up to the VDD rail on metal2, ring down to the VSS rail
+    lassign [dict get $g pad] pad1 pad2
+    set y_gate [expr {$y_rtg + ($pad1 + $pad2) / 2.0}]
+    via1 $x_rtg $y_gate
+    via1 $x_rtg $y_vdd
+    rect metal2 [expr {$x_rtg - 0.15}] $y_gate [expr {$x_rtg + 0.15}] $y_vdd
+    set y_ring_rtg [expr {$y_rtg - [dict get $g hy]}]
+    rect metal1 [expr {$x_rtg - 4.0}] 0.3 [expr {$x_rtg + 4.0}] [expr {$y_ring_rtg + 0.2}]
+    rect mcon [expr {$x_rtg - 3.8}] [expr {$y_ring_rtg - 0.085}] [expr {$x_rtg + 3.8}] [expr {$y_ring_rtg + 0.085}]
+    # xctg between the rails: top plate out on a metal4 tab to the tgate line, bottom plate down to VSS
+    set x_ctg 137.5
+    set y_ctg 8.6
+    device_centred xctg cap_mim_m3_1 $x_ctg $y_ctg w 15 l 15
+    set x_tab 127.4
+    rect metal4 [expr {$x_tab - 0.3}] [expr {$y_tgate - 0.3}] [expr {$x_ctg - 7.0}] [expr {$y_tgate + 0.3}]
+    hwp_opamp_drop $x_tab $y_tgate
+    via1 $x_tab $y_tgate
+    rect metal3 [expr {$x_ctg - 0.3}] 0.1 [expr {$x_ctg + 0.3}] [expr {$y_ctg - 7.5}]
+    hwp_core_stack $x_ctg 0.4
 
     # resistor block: core array, half segment, level string, each array with a dummy at both ends
     # The half segment keeps 0.6 um from the neighbouring rings: rings of different length may not overlap.
@@ -1685,6 +1739,122 @@ proc draw_hwp_opamp {} {
     select clear
 }
 
+proc draw_hwp_rail {} {
+    new_cell hwp_rail
+
+    # floorplan, in um
+    # Fourteen rows of gate capacitance stand over a strip that holds the filter resistor and the reset inverter.
+    # Each row is one device of twelve fingers; neighbouring rows share their ring, turned so that two rows meet
+    # either at their gate contacts (a VDDA bar) or at their source and drain ends (a VSS rail). The pins sit on
+    # the left edge, level with the lines that the core brings to them.
+    set finger 20                 ;# finger width: fourteen rows of it fill the core's height
+    set length 10.3
+    set fingers 12
+    set rows 14
+    set x_ring 1.5                ;# the rows' left ring line
+    set y_ring 24.0               ;# bottom ring line
+    set y_vdda 4.36               ;# pins: VDDA level with the op-amp's VDD rail, RSTA with its RSTB pin
+    set y_vss 10.4
+    set y_rsta 12.9
+    set y_rst 15.5
+    set y_vdd 18.0
+
+    # capacitor rows, gate contacts at the top of even rows and at the bottom of odd ones
+    for {set k 0} {$k < $rows} {incr k} {
+        set side [expr {$k % 2 == 0 ? "botc" : "topc"}]
+        lassign [hwp_opamp_make xcgate[expr {$k + 1}] nfet_01v8 w $finger l $length nf $fingers $side 0] hx hy
+        set pitch [expr {2 * $hy}]
+        hwp_opamp_move xcgate[expr {$k + 1}] 0 0 [expr {$x_ring + $hx}] [expr {$y_ring + ($k + 0.5) * $pitch}]
+    }
+    set width [expr {2 * $hx}]
+    set x_end [expr {$x_ring + $width}]
+    # VSS rails on the even ring lines, over the ring's contacts and the strips' ends; VDDA bars on the odd ones,
+    # over both rows' gate contacts
+    for {set j 0} {$j <= $rows} {incr j} {
+        set y [expr {$y_ring + $j * $pitch}]
+        if {$j % 2 == 0} {
+            rect metal1 [expr {$x_ring - 0.3}] [expr {$y - 0.5}] [expr {$x_end + 0.3}] [expr {$y + 0.5}]
+            rect mcon [expr {$x_ring + 0.3}] [expr {$y - 0.085}] [expr {$x_end - 0.3}] [expr {$y + 0.085}]
+        } else {
+            rect metal1 [expr {$x_ring + 0.5}] [expr {$y - 0.625}] [expr {$x_end - 0.5}] [expr {$y + 0.625}]
+        }
+    }
+    # straps on metal3 over the first finger: VSS to its line, VDDA to its own
+    set x_vss_strap [expr {$x_ring + 3.0}]
+    set x_vdda_strap [expr {$x_ring + 7.0}]
+    set y_top [expr {$y_ring + $rows * $pitch}]
+    rect metal3 [expr {$x_vss_strap - 1.0}] [expr {$y_vss - 0.3}] [expr {$x_vss_strap + 1.0}] [expr {$y_top + 0.3}]
+    rect metal3 [expr {$x_vdda_strap - 1.0}] [expr {$y_vdda - 0.3}] [expr {$x_vdda_strap + 1.0}] [expr {$y_top - $pitch + 0.3}]
+    for {set j 0} {$j <= $rows} {incr j} {
+        set y [expr {$y_ring + $j * $pitch}]
+        set x [expr {$j % 2 == 0 ? $x_vss_strap : $x_vdda_strap}]
+        foreach dx {-0.5 0.5} {
+            hwp_core_stack [expr {$x + $dx}] $y
+        }
+    }
+    via2 $x_vss_strap $y_vss
+    via2 $x_vdda_strap $y_vdda
+
+    # filter resistor along the strip, VDDA at its left end
+    lassign [hwp_opamp_make xrfilt res_generic_po w 2 l 42.6] rx ry
+    set x_resistor [expr {12.5 + $ry}]
+    hwp_opamp_move xrfilt 90 0 $x_resistor $y_vdda
+    set x_left_pad [expr {$x_resistor - 22.38}]
+    set x_right_pad [expr {$x_resistor + 22.38}]
+    # guard ring to the VSS line at its upper left corner
+    set x [expr {$x_resistor - $ry}]
+    set y [expr {$y_vdda + $rx}]
+    square li $x $y 0.4
+    square mcon $x $y 0.23
+    rect metal1 [expr {$x - 0.15}] [expr {$y - 0.2}] [expr {$x + 0.15}] $y_vss
+    via1 $x $y_vss
+    set x_vss_end $x
+
+    # reset inverter over the resistor's left end, drains facing each other
+    set x_n 10.6
+    set x_p 14.0
+    device_centred xresetn nfet_01v8 $x_n $y_rsta w 0.42 l 0.15 nf 1
+    device_centred xresetp pfet_01v8_lvt $x_p $y_rsta w 0.84 l 0.35 nf 1
+    # nmos source to its ring and down to the VSS line
+    rect metal1 [expr {$x_n - 0.905}] [expr {$y_rsta - 0.145}] [expr {$x_n - 0.105}] [expr {$y_rsta + 0.145}]
+    square mcon [expr {$x_n - 0.79}] $y_rsta 0.17
+    rect metal1 [expr {$x_n - 0.94}] $y_vss [expr {$x_n - 0.64}] $y_rsta
+    via1 [expr {$x_n - 0.79}] $y_vss
+    # pmos source to its ring and down to the resistor's VDDA pad
+    rect metal1 [expr {$x_p + 0.205}] [expr {$y_rsta - 0.145}] [expr {$x_p + 1.05}] [expr {$y_rsta + 0.145}]
+    square mcon [expr {$x_p + 0.89}] $y_rsta 0.17
+    rect metal1 [expr {$x_p + 0.75}] [expr {$y_vdda + 0.5}] [expr {$x_p + 1.05}] $y_rsta
+    # drains on the RSTA line, gates up to the RST line
+    via1 [expr {$x_n + 0.22}] $y_rsta
+    via1 [expr {$x_p - 0.32}] $y_rsta
+    rect metal1 [expr {$x_n - 0.15}] [expr {$y_rsta + 0.37}] [expr {$x_n + 0.15}] [expr {$y_rst + 0.16}]
+    via1 $x_n $y_rst
+    rect metal1 [expr {$x_p - 0.155}] [expr {$y_rsta + 0.625}] [expr {$x_p + 0.155}] [expr {$y_rst + 0.16}]
+    via1 $x_p $y_rst
+    # the unused bottom gate contacts, grown to metal1's minimum area
+    rect metal1 [expr {$x_n - 0.145}] [expr {$y_rsta - 0.75}] [expr {$x_n + 0.145}] [expr {$y_rsta - 0.37}]
+    rect metal1 [expr {$x_p - 0.155}] [expr {$y_rsta - 1.0}] [expr {$x_p + 0.155}] [expr {$y_rsta - 0.625}]
+
+    # lines on metal2 from the pins
+    rect metal2 0 [expr {$y_vdda - 0.15}] [expr {$x_left_pad + 0.16}] [expr {$y_vdda + 0.15}]
+    via1 $x_left_pad $y_vdda
+    rect metal2 0 [expr {$y_vss - 0.15}] [expr {$x_vss_end + 0.16}] [expr {$y_vss + 0.15}]
+    rect metal2 0 [expr {$y_rsta - 0.15}] [expr {$x_p - 0.16}] [expr {$y_rsta + 0.15}]
+    rect metal2 0 [expr {$y_rst - 0.15}] [expr {$x_p + 0.16}] [expr {$y_rst + 0.15}]
+    # VDD over the strip to the resistor's right end
+    rect metal2 0 [expr {$y_vdd - 0.15}] [expr {$x_right_pad + 0.15}] [expr {$y_vdd + 0.15}]
+    rect metal2 [expr {$x_right_pad - 0.15}] $y_vdda [expr {$x_right_pad + 0.15}] $y_vdd
+    via1 $x_right_pad $y_vdda
+
+    # ports, in the schematic's order
+    pin VDD metal2 0 [expr {$y_vdd - 0.15}] 0.5 [expr {$y_vdd + 0.15}]
+    pin VSS metal2 0 [expr {$y_vss - 0.15}] 0.5 [expr {$y_vss + 0.15}]
+    pin VDDA metal2 0 [expr {$y_vdda - 0.15}] 0.5 [expr {$y_vdda + 0.15}]
+    pin RST metal2 0 [expr {$y_rst - 0.15}] 0.5 [expr {$y_rst + 0.15}]
+    pin RSTA metal2 0 [expr {$y_rsta - 0.15}] 0.5 [expr {$y_rsta + 0.15}]
+    select clear
+}
+
 # outline of a drawn cell in its own coordinates, in um
 proc hwp_core_bbox {cell} {
     load $cell
@@ -1789,17 +1959,20 @@ proc draw_hwp_core {} {
     # The op-amp sits upside down at the bottom, so that its inputs, RST and VCM_OUT pins lie on the bottom edge;
     # the chopper stands over its centre and the integrating capacitors over both, on one centre line. The bridge,
     # turned so that its ports face the channel between op-amp and capacitors, and the bias over it form the left
-    # column. A gap between the columns carries the bias lines and the virtual grounds' port stubs.
+    # column. A gap between the columns carries the bias lines and the virtual grounds' port stubs. The rail stands
+    # right of the capacitors over the core's height, past a channel that takes the right side's port lines down
+    # to the bottom edge.
     set strip 4.0                 ;# under the op-amp: the RST and VCM_OUT lines
     lassign [hwp_core_bbox hwp_opamp] ox1 oy1 ox2 oy2
     lassign [hwp_core_bbox hwp_chopper] cx1 cy1 cx2 cy2
     lassign [hwp_core_bbox hwp_cint] ix1 iy1 ix2 iy2
     lassign [hwp_core_bbox hwp_bridge] bx1 by1 bx2 by2
     lassign [hwp_core_bbox hwp_bias] sx1 sy1 sx2 sy2
+    lassign [hwp_core_bbox hwp_rail] rx1 ry1 rx2 ry2
     set x_gap [expr {$by2 - $by1}]                       ;# right edge of the turned bridge and of the bias
     set pitch 1.2                                        ;# gap tracks
     set gap [lmap k {0 1 2 3 4 5 6 7 8 9} {expr {$x_gap + 0.62 + $pitch * $k}}]
-    lassign $gap x_drive x_vss x_vgp_port x_shield1 x_vgn_port x_shield2 x_vdd x_vcm_out x_iopamp x_vcm_in
+    lassign $gap x_drive x_vss x_vgp_port x_shield1 x_vgn_port x_shield2 x_vdda x_vcm_out x_iopamp x_vcm_in
     set x_cint [expr {$x_vcm_in + 2.1}]
     set y_opamp_top [expr {$strip + $oy2 - $oy1}]
     # VGN runs under the chopper, past the reach of Magic's coupling (8 um) from the op-amp's capacitor plates.
@@ -1844,13 +2017,17 @@ proc draw_hwp_core {} {
     set x_right [expr {$xm + $ox2}]
     set x_outp [expr {$x_left - 1.5}]
     set x_outn [expr {$x_right + 1.5}]
-    set x_rstb [expr {$x_right + 3.9}]
     set x_rst [expr {$x_right + 5.1}]
-    set x_edge [expr {$x_right + 6.2}]
+
+    # port channel between the op-amp and the rail, and the rail with its origin on the core's bottom edge
+    set channel [lmap k {0 1 2 3 4} {expr {$x_right + 6.8 + $pitch * $k}}]
+    lassign $channel x_vcm_in_port x_chopp_port x_chopn_port x_rstb_port x_vdd_port
+    set x_rail [expr {$x_vdd_port + 1.2}]
+    hwp_core_place xrail hwp_rail {} [expr {$x_rail + $rx1}] $ry1
 
     # supplies
     # VSS: the op-amp's rail under the chopper, the chopper's rail and Cint's pin on it; the bridge and the bias
-    # reach it through the gap's VSS line and the op-amp's side strip.
+    # reach it through the gap's VSS line and the op-amp's side strip, the rail from the VSS line beside OUTN.
     lassign [hwp_core_pin xopamp VSS] - y1 - y2
     lassign [hwp_core_pin xchopper VSS] - y3 - y4
     rect metal1 [expr {$xm - 8.0}] [expr {$y1 + 0.2}] [expr {$xm + 8.0}] [expr {$y3 + 0.15}]
@@ -1872,24 +2049,40 @@ proc draw_hwp_core {} {
         via1 $x $y_vss_link
         hwp_core_wire metal2 $w [list $x $h $x $y_vgp]
     }
-    # VDD: the bias rail down the gap to the op-amp's rail, and on metal3 over to the chopper's rail, which
-    # Cint's pin joins
+    # VDDA: the rail's pin on metal3 to the east end of the op-amp's VDD rail, and from its west end up the gap
+    # to the bias rail
     lassign [hwp_core_pin xbias VDD] - y1 - y2
-    set y_bias_vdd [hwp_core_mid $y1 $y2]
-    rect metal1 0 $y1 [expr {$x_vdd + 0.15}] $y2
-    via1 $x_vdd $y_bias_vdd
+    set y_bias_vdda [hwp_core_mid $y1 $y2]
+    rect metal1 [expr {$x_gap - 0.5}] $y1 [expr {$x_vdda + 0.15}] $y2
+    via1 $x_vdda $y_bias_vdda
     lassign [hwp_core_pin xopamp VDD] - y1 - y2
-    set y_opamp_vdd [hwp_core_mid $y1 $y2]
-    hwp_core_wire metal2 $w [list $x_vdd $y_bias_vdd $x_vdd $y_opamp_vdd]
-    via1 $x_vdd $y_opamp_vdd
-    hwp_core_wire metal1 $w [list $x_vdd $y_opamp_vdd [expr {$x_left + 0.3}] $y_opamp_vdd]
-    lassign [hwp_core_at xchopper VDD] - y_chopper_vdd
-    set x [expr {$xm - 7.5}]
-    via2 $x_vdd $y_chopper_vdd
-    hwp_core_wire metal3 $w3 [list $x_vdd $y_chopper_vdd $x $y_chopper_vdd]
-    hwp_core_stack $x $y_chopper_vdd
+    set y_opamp_vdda [hwp_core_mid $y1 $y2]
+    hwp_core_wire metal2 $w [list $x_vdda $y_bias_vdda $x_vdda $y_opamp_vdda]
+    via1 $x_vdda $y_opamp_vdda
+    hwp_core_wire metal1 $w [list $x_vdda $y_opamp_vdda [expr {$x_left + 0.3}] $y_opamp_vdda]
+    rect metal1 [expr {$x_right - 0.3}] $y1 [expr {$x_right + 1.0}] $y2
+    set x [expr {$x_right + 0.6}]
+    hwp_core_stack $x $y_opamp_vdda
+    lassign [hwp_core_at xrail VDDA] x_pin y_pin
+    hwp_core_wire metal3 $w3 [list $x $y_opamp_vdda $x_pin $y_opamp_vdda $x_pin $y_pin]
+    via2 $x_pin $y_pin
+    # the chopper's rail, which Cint's pin joins, on metal3 between the chopper's gate lines and the op-amp
+    # outputs to the channel, and down over the VDD port line to the op-amp's line
+    # The leg over the VDD line puts 0.2 fF across the filter resistor, nothing beside the rail's 272 pF.
+    lassign [hwp_core_at xchopper VDD] - y_chopper_vdda
+    set x [expr {$xm + 7.5}]
+    set x_jog [expr {$xm + 12.5}]
+    set y_vdda_run [expr {$y_chopper + 11.0}]
+    hwp_core_stack $x $y_chopper_vdda
+    hwp_core_wire metal3 $w3 [list $x $y_chopper_vdda $x_jog $y_chopper_vdda $x_jog $y_vdda_run \
+        $x_vdd_port $y_vdda_run $x_vdd_port $y_opamp_vdda]
     lassign [hwp_core_at xcint VDD] x y
-    hwp_core_wire metal1 $w [list $x [expr {$y + 0.1}] $x [expr {$y_chopper_vdd + 0.1}]]
+    hwp_core_wire metal1 $w [list $x [expr {$y + 0.1}] $x [expr {$y_chopper_vdda + 0.1}]]
+    # VDD: the port line up the channel to the rail's pin
+    lassign [hwp_core_at xrail VDD] x_pin y_pin
+    hwp_core_wire metal1 $w [list $x_vdd_port $h $x_vdd_port $y_pin]
+    via1 $x_vdd_port $y_pin
+    hwp_core_wire metal2 $w [list $x_vdd_port $y_pin $x_pin $y_pin]
 
     # virtual grounds
     # Each leaves the bridge on metal1 for its port stub in the gap and runs on metal3 to a fork mirrored about
@@ -1955,17 +2148,23 @@ proc draw_hwp_core {} {
     hwp_core_wire metal1 $w [list $x 10.3 $x $y_out]
     set x [expr {$x_right + 2.7}]
     hwp_core_wire metal1 $w [list [expr {$x_right - 0.3}] $y_vss_link $x $y_vss_link $x $y_out]
+    lassign [hwp_core_at xrail VSS] x_pin y_pin
+    via1 $x $y_pin
+    hwp_core_wire metal2 $w [list $x $y_pin $x_pin $y_pin]
 
     # chopper drive
     # Both gate lines run across the chopper, so both leave at its right side, away from VGP.
-    foreach net {CHOPP CHOPN} {
+    foreach net {CHOPP CHOPN} x_port [list $x_chopp_port $x_chopn_port] {
         lassign [hwp_core_pin xchopper $net] - y1 - y2
         set y [hwp_core_mid $y1 $y2]
-        set port_y($net) $y
-        hwp_core_wire metal2 $w [list [expr {$xm + $cx2 - 0.2}] $y [expr {$x_edge - $h}] $y]
+        hwp_core_wire metal2 $w [list [expr {$xm + $cx2 - 0.2}] $y $x_port $y]
+        via1 $x_port $y
+        hwp_core_wire metal1 $w [list $x_port $y $x_port $h]
+        set port_x($net) $x_port
     }
 
-    # RST and RSTB from Cint's pins side by side to the right, down past the op-amp to its pins
+    # RST from Cint's pin to the right, down past the op-amp to its pin and the rail's; RSTB from Cint's pin
+    # beside it to the channel; the rail's RSTA to the op-amp's RSTB pin
     lassign [hwp_core_at xcint RST] x y
     hwp_core_wire metal1 $w [list $x [expr {$y + 0.1}] $x $y_rst]
     via1 $x $y_rst
@@ -1977,16 +2176,18 @@ proc draw_hwp_core {} {
     # The line runs on past the op-amp's INP stub, so that both inputs cross RST once.
     hwp_core_wire metal1 $w [list $x_rst $y_bottom_rst [expr {$x_opamp_inp - 1.5}] $y_bottom_rst]
     via1 $x_opamp_rst $y_bottom_rst
+    lassign [hwp_core_at xrail RST] x_pin y_pin
+    via1 $x_rst $y_pin
+    hwp_core_wire metal2 $w [list $x_rst $y_pin $x_pin $y_pin]
     lassign [hwp_core_at xcint RSTB] x y
     hwp_core_wire metal1 $w [list $x [expr {$y + 0.1}] $x $y_rstb]
     via1 $x $y_rstb
-    hwp_core_wire metal2 $w [list $x $y_rstb $x_rstb $y_rstb]
-    via1 $x_rstb $y_rstb
+    hwp_core_wire metal2 $w [list $x $y_rstb $x_rstb_port $y_rstb]
+    via1 $x_rstb_port $y_rstb
+    hwp_core_wire metal1 $w [list $x_rstb_port $y_rstb $x_rstb_port $h]
     lassign [hwp_core_at xopamp RSTB] x y
-    set port_y(RSTB) $y
-    hwp_core_wire metal1 $w [list $x_rstb $y_rstb $x_rstb $y]
-    via1 $x_rstb $y
-    hwp_core_wire metal2 $w [list $x $y [expr {$x_edge - $h}] $y]
+    lassign [hwp_core_at xrail RSTA] x_pin y_pin
+    hwp_core_wire metal2 $w [list $x $y $x_pin $y $x_pin $y_pin]
 
     # op-amp input, RST and VCM_OUT pins down to the bottom edge
     foreach net {INP INN RST VCM_OUT} {
@@ -2006,11 +2207,13 @@ proc draw_hwp_core {} {
     lassign [hwp_core_pin xopamp VCM_OUT] - - - y2
     hwp_core_wire metal3 $w3 [list $x_vcm_out $y_bottom_vcm $x $y_bottom_vcm $x [expr {$y2 - 0.3}]]
 
-    # VCM_IN: bias pin across the gap, down to the line under Cint, on to the right edge
+    # VCM_IN: bias pin across the gap, down to the line under Cint, on to the channel
     lassign [hwp_core_at xbias VCM_IN] x y
     hwp_core_wire metal1 $w [list [expr {$x - 0.2}] $y $x_vcm_in $y]
     via1 $x_vcm_in $y
-    hwp_core_wire metal2 $w [list $x_vcm_in $y $x_vcm_in $y_vcm_in [expr {$x_edge - $h}] $y_vcm_in]
+    hwp_core_wire metal2 $w [list $x_vcm_in $y $x_vcm_in $y_vcm_in $x_vcm_in_port $y_vcm_in]
+    via1 $x_vcm_in_port $y_vcm_in
+    hwp_core_wire metal1 $w [list $x_vcm_in_port $y_vcm_in $x_vcm_in_port $h]
     lassign [hwp_core_at xcint VCM_IN] x y
     hwp_core_wire metal1 $w [list $x [expr {$y + 0.1}] $x $y_vcm_in]
     via1 $x $y_vcm_in
@@ -2055,21 +2258,20 @@ proc draw_hwp_core {} {
     hwp_core_wire metal1 $w [list $x_drive $y_drvn $h $y_drvn]
 
     # ports, in the schematic's order
-    lassign [hwp_core_pin xbias VDD] - y1 - y2
-    pin VDD metal1 0 $y1 0.5 $y2
+    pin VDD metal1 [expr {$x_vdd_port - 0.15}] 0 [expr {$x_vdd_port + 0.15}] 0.5
     lassign [hwp_core_pin xbias VSS] - y1 - y2
     pin VSS metal1 0 $y1 0.5 $y2
     pin DRVP metal1 0 [expr {$y_drvp - 0.15}] 0.5 [expr {$y_drvp + 0.15}]
     pin DRVN metal1 0 [expr {$y_drvn - 0.15}] 0.5 [expr {$y_drvn + 0.15}]
     foreach net {CHOPP CHOPN} {
-        pin $net metal2 [expr {$x_edge - 0.5}] [expr {$port_y($net) - 0.15}] $x_edge [expr {$port_y($net) + 0.15}]
+        pin $net metal1 [expr {$port_x($net) - 0.15}] 0 [expr {$port_x($net) + 0.15}] 0.5
     }
     pin RST metal2 [expr {$port_x(RST) - 0.15}] 0 [expr {$port_x(RST) + 0.15}] 0.5
-    pin RSTB metal2 [expr {$x_edge - 0.5}] [expr {$port_y(RSTB) - 0.15}] $x_edge [expr {$port_y(RSTB) + 0.15}]
+    pin RSTB metal1 [expr {$x_rstb_port - 0.15}] 0 [expr {$x_rstb_port + 0.15}] 0.5
     foreach net {VGP VGN INP INN OUTP OUTN} {
         pin $net metal2 [expr {$port_x($net) - 0.15}] 0 [expr {$port_x($net) + 0.15}] 0.5
     }
-    pin VCM_IN metal2 [expr {$x_edge - 0.5}] [expr {$y_vcm_in - 0.15}] $x_edge [expr {$y_vcm_in + 0.15}]
+    pin VCM_IN metal1 [expr {$x_vcm_in_port - 0.15}] 0 [expr {$x_vcm_in_port + 0.15}] 0.5
     pin VCM_OUT metal2 [expr {$port_x(VCM_OUT) - 0.15}] 0 [expr {$port_x(VCM_OUT) + 0.15}] 0.5
     pin IOTA2 metal1 0 [expr {$y_iota2 - 0.15}] 0.5 [expr {$y_iota2 + 0.15}]
     select clear
@@ -2100,7 +2302,7 @@ proc write_cell {cell} {
 drc euclidean on
 drc style drc(full)
 set failed {}
-foreach cell {hwp_bridge hwp_cint hwp_bias hwp_chopper hwp_opamp hwp_core} {
+foreach cell {hwp_bridge hwp_cint hwp_bias hwp_chopper hwp_opamp hwp_rail hwp_core} {
     if {[catch {draw_$cell; write_cell $cell} result options]} {
         puts stderr "$cell: [dict get $options -errorinfo]"
         set result 1

@@ -2,12 +2,13 @@
 
 Port orders of the leaf cells and of the two levels above them. Each is one file, cells/NAME.spice, holding
 `.subckt NAME` with these ports. The logic's outputs reach the analog blocks through kit cells (sky130_fd_sc_hd)
-simulated as transistors. hwp_bridge, hwp_opamp, hwp_chopper, hwp_cint and hwp_bias are drawn (layout/hwp_core.tcl)
-and simulated from their extraction; hwp_core is drawn as their assembly.
+simulated as transistors. hwp_bridge, hwp_opamp, hwp_chopper, hwp_cint, hwp_bias and hwp_rail are drawn
+(layout/hwp_core.tcl) and simulated from their extraction; hwp_core is drawn as their assembly.
 
 | Cell | Ports |
 |---|---|
 | hwp_bias | VDD VSS IOPAMP IOTA2 VCM_IN VCM_OUT |
+| hwp_rail | VDD VSS VDDA RST RSTA |
 | hwp_drive | VDD VSS CLK DRV CHOP DRVP DRVN CHOPP CHOPN |
 | hwp_bridge | VSS DRVP DRVN INP INN |
 | hwp_opamp | VDD VSS INP INN OUTP OUTN VCM_OUT IBIAS RST RSTB |
@@ -19,7 +20,9 @@ and simulated from their extraction; hwp_core is drawn as their assembly.
 | hwp_core | VDD VSS DRVP DRVN CHOPP CHOPN RST RSTB VGP VGN INP INN OUTP OUTN VCM_IN VCM_OUT IOTA2 |
 | hwp_top | VDD VSS CLK DRV CHOP PHI1 PHI2 LATCH RST BS |
 
-hwp_core holds the bridge, chopper, op-amp, integrating capacitors and bias. Its virtual grounds (VGP, VGN) and the
+hwp_core holds the bridge, chopper, op-amp, integrating capacitors, bias and rail. The rail's output VDDA supplies
+the op-amp and the bias and carries the chopper's and the integrating capacitors' pmos wells; only the rail's filter
+resistor sits on the core's VDD. Its virtual grounds (VGP, VGN) and the
 op-amp's inputs (INP, INN) are separate ports, joined in hwp_top, so that a bench can break the loop at the core's
 boundary. hwp_top holds hwp_drive, hwp_core, the second integrator, OTA2, the comparator and the kit-cell buffers.
 
@@ -28,8 +31,10 @@ boundary. hwp_top holds hwp_drive, hwp_core, the second integrator, OTA2, the co
 | Signal | Meaning |
 |---|---|
 | IOPAMP, IOTA2 | bias currents sunk by hwp_bias (NMOS mirror drains); each consumer holds the diode-connected PMOS at its pin |
-| VCM_IN | 0.55 V nominal, level of the virtual grounds and of the OTA2 inputs |
-| VCM_OUT | VDD/2, output common mode of both amplifiers |
+| VDDA | the op-amp's and the bias's supply inside hwp_core, VDD through about 1 kOhm with 272 pF of gate capacitance to VSS; 43 to 81 mV below VDD |
+| RSTA | RST inverted on VDDA, for the op-amp's reset gates (RSTB, from hwp_top's inverter on VDD, serves the integrating capacitors' reset switches) |
+| VCM_IN | 11/36 of VDDA (0.53 V at tt), level of the virtual grounds and of the OTA2 inputs |
+| VCM_OUT | VDDA/2, output common mode of both amplifiers |
 | DRV, CHOP | logic-level drive and reference from the control, retimed in hwp_drive on the falling CLK edge by one flip-flop each, whose two outputs feed the two sides of the pair |
 | DRVP, DRVN | bridge drive, DRVP = DRV |
 | CHOPP, CHOPN | retimed reference and its complement, on the drive supply |
