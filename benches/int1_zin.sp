@@ -18,8 +18,8 @@ xinvchopp logic_high 0 0 vdd vdd chopp sky130_fd_sc_hd__inv_1
 xinvchopn 0 0 0 vdd vdd chopn sky130_fd_sc_hd__inv_1
 xinvrst logic_high 0 0 vdd vdd rst sky130_fd_sc_hd__inv_1
 xinvrstb 0 0 0 vdd vdd rstb sky130_fd_sc_hd__inv_1
-xchopper vdd 0 chopp chopn inp inn outp outn c1i c1o c2i c2o hwp_chopper
-xcint vdd 0 c1i c1o c2i c2o inp inn outp outn vcm_in rst rstb hwp_cint
+xchopper vdda 0 chopp chopn inp inn outp outn c1i c1o c2i c2o hwp_chopper
+xcint vdda 0 c1i c1o c2i c2o inp inn outp outn vcm_in rst rstb hwp_cint
 xopamp vdda 0 inp inn outp outn vcm_out iopamp rst rsta hwp_opamp
 
 * next stage and routing on the outputs

@@ -26,8 +26,8 @@ xinvchopp logic_high 0 0 vdd vdd chopp sky130_fd_sc_hd__inv_1
 xinvchopn 0 0 0 vdd vdd chopn sky130_fd_sc_hd__inv_1
 xinvrst logic_high 0 0 vdd vdd rst sky130_fd_sc_hd__inv_1
 xinvrstb 0 0 0 vdd vdd rstb sky130_fd_sc_hd__inv_1
-xchopper vdd 0 chopp chopn vgp vgn outp outn c1i c1o c2i c2o hwp_chopper
-xcint vdd 0 c1i c1o c2i c2o vgp vgn outp outn vcm_in rst rstb hwp_cint
+xchopper vdda 0 chopp chopn vgp vgn outp outn c1i c1o c2i c2o hwp_chopper
+xcint vdda 0 c1i c1o c2i c2o vgp vgn outp outn vcm_in rst rstb hwp_cint
 
 * next stage and routing on the outputs
 * During the int1 sample each output carries int2's sampling and feed-forward capacitors (0.2 and 0.5 pF), their

@@ -282,8 +282,8 @@ def integrator_ac(folder, vdd, temperatures):
              "xinvert_chopn 0 0 0 vdd vdd chopn sky130_fd_sc_hd__inv_1",
              "xinvert_rst logic_high 0 0 vdd vdd rst sky130_fd_sc_hd__inv_1",
              "xinvert_rstb 0 0 0 vdd vdd rstb sky130_fd_sc_hd__inv_1",
-             "xchopper vdd 0 chopp chopn inp inn outp outn c1i c1o c2i c2o hwp_chopper",
-             "xcint vdd 0 c1i c1o c2i c2o inp inn outp outn vcm_in rst rstb hwp_cint",
+             "xchopper vdda 0 chopp chopn inp inn outp outn c1i c1o c2i c2o hwp_chopper",
+             "xcint vdda 0 c1i c1o c2i c2o inp inn outp outn vcm_in rst rstb hwp_cint",
              "xopamp vdda 0 inp inn outp outn vcm_out iopamp rst rsta hwp_opamp",
              # int2's sampling and feed-forward capacitors with their wire
              "cload_p outp 0 1p", "cload_n outn 0 1p",

@@ -201,7 +201,7 @@ def window_variance(harmonics, current_density, gain, period=PERIOD):
 
 def noise_group(name):
     """The block that a noise generator's name points to."""
-    for block in ("xbridge", "xopamp", "xchopper", "xcint", "xbias"):
+    for block in ("xbridge", "xopamp", "xchopper", "xcint", "xbias", "xrail"):
         if f".{block}." in f".{name}.":
             return block[1:]
     if "rdrive" in name:
