@@ -98,7 +98,7 @@ int2-transfer: all
 	  --out build/int2-transfer | tee build/int2-transfer.log
 
 # each block's shortest bench and the modulator at four crossed corners, outside CI, into build/crossed/table.md
-# MODULATOR_CORNERS=a,b narrows the modulator, which takes about 25 processor minutes a corner.
+# MODULATOR_CORNERS=a,b narrows the modulator, which takes about 30 processor minutes a corner.
 crossed-corners: all
 	mkdir -p build/crossed
 	signoff validate benches/crossed/hacwienphase_crossed.toml

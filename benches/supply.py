@@ -12,8 +12,8 @@ WINDOW_CYCLES = 2
 SKIP_CYCLES = 1
 
 
-def mean_current(record, vdd, current):
-    """Mean of a current over whole drive cycles of a running conversion, after the wait and RST."""
+def window_mean(record, vdd, signal):
+    """Mean of a signal over whole drive cycles of a running conversion, after the wait and RST."""
     start = spicerun.release(record, vdd) + SKIP_CYCLES * spicerun.PERIOD
     end = start + WINDOW_CYCLES * spicerun.PERIOD
     if record["time"][-1] < end:
@@ -24,7 +24,7 @@ def mean_current(record, vdd, current):
         if count < WINDOW_CYCLES - 1:
             raise SystemExit(f"{name} rose {count} times in the averaging window: the conversion is not running")
     grid = np.linspace(start, end, 200001)
-    return np.trapezoid(np.interp(grid, record["time"], current), grid) / (end - start)
+    return np.trapezoid(np.interp(grid, record["time"], signal), grid) / (end - start)
 
 
 def main():
@@ -40,10 +40,12 @@ def main():
     record = rawfile.read(folder / "cells.raw")
     # the logic's own supply branch: its share of the IP's current, measured in the same run
     # vsupply delivers, so its current is negative; vlogic only passes the logic's current on to it
-    total, logic = mean_current(record, vdd, -record["i(vsupply)"]), mean_current(record, vdd, record["i(vlogic)"])
+    total, logic = window_mean(record, vdd, -record["i(vsupply)"]), window_mean(record, vdd, record["i(vlogic)"])
     print(f"current_ua = {total * 1e6:.3f}")
     print(f"logic_share_ua = {logic * 1e6:.3f}")
     print(f"analog_ua = {(total - logic) * 1e6:.3f}")
+    # the op-amp's and the bias's filtered supply, over the same cycles
+    print(f"vdda_v = {window_mean(record, vdd, record['v(xtop.xcore.vdda)']):.4f}")
     spicerun.print_cpu_time()
 
 

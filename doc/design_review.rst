@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before design work, by reading and hand calculation, and again after the first circuit, with
 its measured figures. Each finding below is kept with its fix and the test or run that covers it. S1 and S2 come from
-a second reading of the first plan, C1 to C7 from the review of the first circuit, and R10 to R14 from the review of
-the changed plan.
+a second reading of the first plan, C1 to C7 from the review of the first circuit, R10 to R14 from the review of
+the changed plan, C8 to C12 from the review of the drawn core's supply rejection, and R15 to R19 from the review of
+the filtered rail.
 
 .. list-table::
    :header-rows: 1
@@ -40,7 +41,8 @@ the changed plan.
        flip-flops on VDRV.
      - make psr-sweep: ripple delays 0 to 41.67 ns in steps of 8.33 ns, ground in phase and in antiphase, at every
        corner and in the five mismatch samples (Supply-rejection sweep); the psr bench prints the change of the
-       DRV-to-CHOP delay under ripple (skew_change_ps). The psr rows are not met and stand in signoff/pending.
+       DRV-to-CHOP delay under ripple (skew_change_ps). VDRV's corner is now near 0.45 MHz (C9), and the psr rows are
+       met (C8).
    * - R4
      - 0.02 degrees is 1.9 to 2.8 fC a cycle, below the accuracy of two separate runs at the default reltol.
      - major
@@ -124,8 +126,8 @@ the changed plan.
      - The bench was rebuilt (see R4, R10 and R13); the op-amp's share was split down to its devices and three
        changes were tried.
      - make psr-sweep (Supply-rejection sweep); CI runs each corner's and sample's worst timing (benches/psr/worst.csv);
-       the split and the three attempts are in Supply rejection. psr and psr_mismatch are not met and
-       stand in signoff/pending with their best figures.
+       the split and the attempts are in Supply rejection. The three attempts on the op-amp left psr unmet; the
+       filtered rail of C8 meets it.
    * - C4
      - int1 had not settled when sampled after a p = 4 edge, and the modulator fit read int1 and int2 leaks of 5 and
        10 % a cycle at ss_cold.
@@ -183,3 +185,78 @@ the changed plan.
      - signoff/hacwienphase_core.toml lists the assembled core and runs the op-amp loop and Zin on its extraction;
        the op-amp's inputs are ports of the core, so the loop breaks at its boundary.
      - opamp_gbw, opamp_pm and int1_zin rows in signoff/hacwienphase_core.toml at every corner.
+   * - C8
+     - The op-amp's VDD path: its output pmos gates are AC-coupled to a stage referenced to VSS and cannot follow VDD
+       at 20 MHz, so every current referenced to VDD moves the charge exchanged at the reference edges; the drawn
+       core read 0.177 to 0.287 degrees.
+     - blocker
+     - The op-amp and the bias run from VDDA (hwp_rail: 1 kOhm and 272 pF to VSS), and the chopper's and the
+       integrating capacitors' pmos wells sit on VDDA too (Design failures, Switch wells on VDD).
+     - psr and psr_mismatch at every corner and sample; make psr-sweep at commit 45a2813 (Supply-rejection sweep);
+       the split in Supply rejection, where a 100 times larger rail capacitor leaves 0.0006 of the core's 0.0092
+       degrees at ss_cold.
+   * - C9
+     - The drive alone read 0.0249 degrees at ff_hot (41.67 ns, antiphase), over the limit with a perfect core.
+     - major
+     - VDRV's filter has 83 pF of gate capacitance under its MIM units, for a corner near 0.45 MHz.
+     - psr bench's drive_shift_deg at every corner and sample; make psr-sweep at commit 45a2813: at most 0.0060 at
+       ff_hot and 0.0087 at ss_cold (ground in phase), which the split in Supply rejection puts on the ground ripple
+       and not on VDRV. The drive's budget of 0.005 is not met at ss_cold; the row is.
+   * - C10
+     - The psr deck's split pattern put hwp_core's wire loads on the quiet rails in every run, CI's included.
+     - major
+     - The wire loads sit on the copy's rippled rails whatever the split moves.
+     - tests/test_benches.py (test_wire_loads_stay_on_the_rippled_rails); every psr run.
+   * - C11
+     - hwp_drive's output devices were simulated as one finger of 96 um (and 24 um), though drawn with 16 and 12.
+     - minor
+     - The netlist gives them nf = 16 and nf = 12.
+     - Every deck that holds hwp_drive (modulator, supply, resolution, psr).
+   * - C12
+     - Split cases that rippled one block's ground against its neighbours' (-4.31 and -1.33 degrees) described a
+       circuit that the chip does not have, and were read as a rectification.
+     - major
+     - The split removes one named path in a scratch copy with every terminal on its chip rail; the core deck's drive
+       inverters sit on the copy's VSS and a copy of the drive's filter, with their inputs referenced to the copy's
+       VSS. Supply rejection is rewritten.
+     - The split in Supply rejection (scratch runs of the core deck at ss_cold, 8.33 ns, antiphase).
+   * - R15
+     - The rail's drop takes int1_swing's headroom at 1.62 V, and int1_swing held the op-amp and the bias without
+       the rail.
+     - major
+     - About 1 kOhm with 272 pF; int1_swing holds hwp_rail and sets its test points from VDD.
+     - int1_swing at ss_cold, where it reads 5.11 dB against 6 (4.20 before the rail) with VDDA 43 mV below VDD;
+       make crossed-corners at 43646ff, where ss_hot (6.01 dB) and ff_hot_passives_high (9.34 dB) miss 6 dB, which
+       signoff/pending lists. The rows the rail moves show VDDA: opamp_loop and int1_swing print vdda_v, bias_start
+       charges the rail with the supply ramp, and the supply bench holds it in hwp_core.
+   * - R16
+     - The share budget did not add up to the limit with the samples' 8 %.
+     - major
+     - Shares of 0.006 (op-amp and bias), 0.005 (drive), 0.004 (pmos bodies) and 0.003 (junctions to VSS).
+     - psr and psr_mismatch; make psr-sweep at commit 45a2813: worst 0.0054 (tt), 0.0106 (ss_cold) and 0.0059
+       (ff_hot) degrees, 0.0045 to 0.0095 in the samples. The drive's share reaches 0.0087 at ss_cold and 0.0057 in
+       sample 3, over its 0.005; the core's, with its copy of the drive levels, at most 0.0092.
+   * - R17
+     - OTA2's sinks shared their gate with the op-amp's, and OTA2's diode on VDD coupled its edges onto that gate;
+       the op-amp's reset gates were driven from VDD.
+     - major
+     - OTA2's sinks have their own gate, filtered from the op-amp's (xrtg, xctg in hwp_bias); an inverter on VDDA in
+       hwp_rail drives the op-amp's reset gates (RSTA).
+     - Scratch runs of the core deck at ss_cold, 8.33 ns, antiphase (Supply rejection): -0.0092 degrees with both
+       fixes, -0.0090 with the sinks back on the shared gate and -0.0070 with the reset gates back on VDD. Neither
+       path is large at that timing; both fixes stay, as the plan has them.
+   * - R18
+     - The split method neither added up nor kept the chip's rails.
+     - major
+     - See C12; shares only rank paths, and the whole deck with every remedy in, at every timing, decides.
+     - The split in Supply rejection, by ripple source (-0.0049 with VDD alone, -0.0018 with ground alone, -0.0092
+       together) and by path; make psr-sweep; make psr-whole at 45a2813, where the deck of hwp_drive and hwp_core
+       together reads -0.0042, -0.0081 and 0.0021 degrees at the worst timings of tt, ss_cold and ff_hot against the
+       split's -0.0054, -0.0106 and 0.0059.
+   * - R19
+     - A rail under the Cint plates would load the op-amp outputs and couple VDDA's residue onto them.
+     - minor
+     - hwp_rail is drawn beside the Cint array, right of it; no poly, diffusion or metal of it lies under the plates.
+     - opamp_pm on the assembled core at every corner (signoff/hacwienphase_core.toml): 58.32 degrees at ff_hot,
+       the worst, against 57.96 before the rail (signoff sim of the core configuration at the three corners on
+       43646ff).

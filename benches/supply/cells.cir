@@ -18,7 +18,7 @@ xtop vdd vss clk drv chop phi1 phi2 latch rst bs hwp_top
 * point; the control ignores BS until the first window's decision.
 .ic v(xtop.bs_raw)=0 v(xtop.bs_rawb)={vdd}
 
-.save v(rst) v(drv) v(xtop.chopp) v(latch) v(vdd) i(vsupply) i(vlogic)
+.save v(rst) v(drv) v(xtop.chopp) v(latch) v(vdd) v(xtop.xcore.vdda) i(vsupply) i(vlogic)
 * A 4 ns step ceiling took 21.8k time points at tt over 41 us, against 28.3k at 2 ns with trtol 20; see the design
 * failures. RST falls at 14.4 us, and the bench averages from 16.4 to 20.4 us.
 .control

@@ -1,6 +1,6 @@
 # hacwienphase
 
-hacwienphase is a resistor-based temperature sensor IP for SKY130 (sky130A), meant for hot-spot readout on processor and accelerator dies. A fully differential Wien bridge of res_generic_po resistors and cap_mim_m3_1 capacitors is driven by a 500 kHz square wave. Its phase follows the resistors' temperature coefficient, and a second-order phase-domain delta-sigma modulator reads it: a continuous-time first integrator with the chopper in its feedback path, a switched-capacitor second integrator with a feed-forward path, and a StrongARM comparator whose bitstream picks the 60 or 120 degree reference for the next cycle. An incremental sinc2 decimator sums the windows' references over 5000 drive cycles in precise mode (10 ms) or 500 in fast mode (1 ms). The IP runs from 1.62 to 1.98 V and from -40 to 125 C.
+hacwienphase is a resistor-based temperature sensor IP for SKY130 (sky130A), meant for hot-spot readout on processor and accelerator dies. A fully differential Wien bridge of res_generic_po resistors and cap_mim_m3_1 capacitors is driven by a 500 kHz square wave. Its phase follows the resistors' temperature coefficient, and a second-order phase-domain delta-sigma modulator reads it: a continuous-time first integrator with the chopper in its feedback path, a switched-capacitor second integrator with a feed-forward path, and a StrongARM comparator whose bitstream picks the 60 or 120 degree reference for the next cycle. An incremental sinc2 decimator sums the windows' references over 5000 drive cycles in precise mode (10 ms) or 500 in fast mode (1 ms). Against supply ripple from neighbouring logic, the op-amp, the bias and the switches' wells run from VDDA, filtered from VDD inside the core, and the drive from its own filtered supply (Supply rejection). The IP runs from 1.62 to 1.98 V and from -40 to 125 C.
 
 ```
  CLK 6 MHz --> control (rtl/hwp_control.sv) --> DRV, CHOP, PHI1, PHI2, LATCH, RST
@@ -8,14 +8,15 @@ hacwienphase is a resistor-based temperature sensor IP for SKY130 (sky130A), mea
                      |                           v  kit cells
  hwp_drive (filtered VDRV, retimed) -> hwp_core: hwp_bridge -> virtual grounds VGP, VGN
                                                  hwp_opamp + hwp_chopper + hwp_cint -> v1, hwp_bias
+                                                 hwp_rail: VDDA for hwp_opamp, hwp_bias and the switch wells
  v1 -> hwp_int2 + hwp_ota2 -> v2 -> hwp_comparator (v2 + v1 held) -> BS
 ```
 
-The circuit is hand-written SPICE in cells/, one block a file, with each device's size and its reason beside it. hwp_core (bridge, op-amp, chopper, integrating capacitors, bias) is the drawn core: layout/hwp_core.tcl, one Magic script run by `make`, draws its five leaves from the kit's device generators and assembles them, and every bench simulates the leaves from their extraction. hwp_top (hwp_drive, hwp_core, second integrator, OTA2, comparator and the kit-cell interface to the logic) is the level above. The control logic is synthesisable SystemVerilog; every whole-circuit transient runs it in Icarus through ngspice's d_cosim, and the supply bench runs it as Yosys-synthesised sky130_fd_sc_hd cells on transistors. The Python model in model/ is cycle-exact to the logic and takes every parameter from block simulations that the bench using it runs at its own corner (Behavioural model). Of the documents in doc/, the [datasheet](doc/datasheet.md) describes the IP for its user, Block interfaces gives the ports and the timing, Behavioural model the model and its parameters, Departures from the plan lists where the circuit departs from the plan, Design review the review findings with their tests, and Design failures what failed on the way and why.
+The circuit is hand-written SPICE in cells/, one block a file, with each device's size and its reason beside it. hwp_core (bridge, op-amp, chopper, integrating capacitors, bias, rail) is the drawn core: layout/hwp_core.tcl, one Magic script run by `make`, draws its six leaves from the kit's device generators and assembles them, and every bench simulates the leaves from their extraction. hwp_top (hwp_drive, hwp_core, second integrator, OTA2, comparator and the kit-cell interface to the logic) is the level above. The control logic is synthesisable SystemVerilog; every whole-circuit transient runs it in Icarus through ngspice's d_cosim, and the supply bench runs it as Yosys-synthesised sky130_fd_sc_hd cells on transistors. The Python model in model/ is cycle-exact to the logic and takes every parameter from block simulations that the bench using it runs at its own corner (Behavioural model). Of the documents in doc/, the [datasheet](doc/datasheet.md) describes the IP for its user, Block interfaces gives the ports and the timing, Behavioural model the model and its parameters, Departures from the plan lists where the circuit departs from the plan, Design review the review findings with their tests, and Design failures what failed on the way and why.
 
 ![Drawn core](doc/plots/hwp_core_layout.png)
 
-The drawn core (made by doc/plots/plot_layout.py from build/layout/hwp_core.gds) is 405 by 325 um: the bias above the bridge on the left, the integrating capacitors above the chopper and the op-amp on the right.
+The drawn core (made by doc/plots/plot_layout.py from build/layout/hwp_core.gds) is 541 by 325 um: the bias above the bridge on the left, the integrating capacitors above the chopper and the op-amp in the middle, and the rail's 272 pF of gate capacitance in fourteen rows on the right, beside the integrating capacitors and not under them.
 
 ## Ports
 
@@ -97,4 +98,4 @@ Run the tests of the model and the measurements, and the full sign-off of both c
     signoff run signoff/hacwienphase.toml
     signoff run signoff/hacwienphase_core.toml
 
-Sweeps too long for CI are make targets whose recorded results the documents cite: `make psr-sweep` runs every ripple timing of the supply-rejection bench at each corner and in the five mismatch samples at tt and records them in the Supply-rejection sweep, with the worst timings that CI runs in benches/psr/worst.csv; `make crossed-corners` runs each block's shortest bench and the modulator at four crossed corners (Crossed corners); `make int2-transfer` runs the second integrator's block bench; `make temperature-map` refits the fixed temperature map, model/temperature_map.csv, from the inaccuracy bench at the three corners. .ci/run builds everything, runs the tests and both sign-offs, and prints signoff/pending, each bench's processor time, the run's wall time and its processor time.
+Sweeps too long for CI are make targets whose recorded results the documents cite: `make psr-sweep` runs every ripple timing of the supply-rejection bench at each corner and in the five mismatch samples at tt and records them in the Supply-rejection sweep, with the worst timings that CI runs in benches/psr/worst.csv; `make psr-whole` checks the psr bench's split of core and drive against one deck of both at each corner's worst timing; `make crossed-corners` runs each block's shortest bench and the modulator at four crossed corners (Crossed corners); `make int2-transfer` runs the second integrator's block bench; `make temperature-map` refits the fixed temperature map, model/temperature_map.csv, from the inaccuracy bench at the three corners. .ci/run builds everything, runs the tests and both sign-offs, and prints signoff/pending, each bench's processor time, the run's wall time and its processor time.

@@ -83,4 +83,4 @@ The whole circuit at tt in the sign-off run: int1 and int2 differential outputs 
 
 ![Drawn core](plots/hwp_core_layout.png)
 
-The drawn core (bridge, first integrator with its chopper and integrating capacitors, bias) is 405 by 325 um, drawn by layout/hwp_core.tcl from the kit's device generators; doc/plots/plot_layout.py makes the plot from build/layout/hwp_core.gds. The drive, the second integrator, the comparator and the logic are schematic and synthesised kit cells.
+The drawn core (bridge, first integrator with its chopper and integrating capacitors, bias, and the rail that filters their supply) is 541 by 325 um, drawn by layout/hwp_core.tcl from the kit's device generators; doc/plots/plot_layout.py makes the plot from build/layout/hwp_core.gds. The rail's gate capacitance fills the right-hand 130 um. The drive, the second integrator, the comparator and the logic are schematic and synthesised kit cells.

@@ -1,6 +1,6 @@
 # Departures from the plan
 
-The circuit follows the architecture as fixed by its design reviews, with the departures below. The VCM_IN levels are the bias string's ratio times VDD, read on the schematic by the bias_start bench in the sign-off run of .ci/run at c39382a (0.550, 0.495 and 0.605 V at tt, ss_cold and ff_hot); the bias current, 6.99 uA at tt, is from the same bench.
+The circuit follows the architecture as fixed by its design reviews, with the departures below. The VCM_IN levels are the bias string's ratio times VDDA, with VDDA as the opamp_loop bench prints it on the drawn leaves (signoff sim at the three corners on commit 45a2813); the bias current, 6.96 uA at tt, is from the bias_start bench in the same run.
 
 | Topic | Plan | Built | Reason |
 |---|---|---|---|
@@ -9,10 +9,12 @@ The circuit follows the architecture as fixed by its design reviews, with the de
 | Retiming | DRV and CHOP retimed on CLK | retimed on the falling CLK edge, so the bridge and the chopper run half a step after PHI1, PHI2 and LATCH | BS is registered at the rising edge that starts step 2; a falling-edge retimer lets the 60 degree reference start in that same step |
 | First decision | not stated | RST and the first window after it always take the 60 degree reference | the comparator sees empty integrators then; a fixed choice makes the reset state independent of the comparator, so the model starts from the reset state measured in its own block run |
 | Comparator sum | a v1 + v2 | a second input pair in the StrongARM on the held v1 (HP, HN), with a = 1 | no charge sharing between the hold and the integrator capacitors |
-| VCM_IN | 0.55 V | 11/36 of VDD from the bias string: 0.495 V at 1.62 V, 0.605 V at 1.98 V | a level independent of VDD did not fit the bias budget in the first circuit |
+| VCM_IN | 0.55 V | 11/36 of VDDA from the bias string: 0.532 V at tt, 0.482 V at ss_cold and 0.580 V at ff_hot, where VDDA is 59, 43 and 81 mV below VDD | a level independent of the supply did not fit the bias budget in the first circuit |
 | Bias current | 6 uA | about 7 uA of the bias cell's own, 4.5 uA of it in the level string | the string charges 60 pF of integrating capacitance within the first reset |
 | Drive retiming | kit flip-flops retime DRV and CHOP | one kit flip-flop with both outputs (dfxbp) for each of DRV and CHOP, in place of one for each output | half the flip-flops on the clock; the drive's flip-flops were two thirds of every whole-circuit deck's processor time |
-| psr deck | two copies of hwp_drive and hwp_core in one deck, one on clean rails, simulated clean and rippled; the null is the clean copy across the two runs | the core and the drive are simulated apart and their shifts added: hwp_core, its bridge and chopper driven by kit inverters on clean rails, clean and rippled, with a third run at the corners that puts the ripple on a resistor and capacitor beside the core as the null; and hwp_drive into the bridge, clean and rippled, for four windows; reltol 3e-4 with trtol 20 | processor time: the two-copy deck took 35 minutes a corner once the leaves were drawn, and the drive's flip-flops were two thirds of it. At tt and the worst timing the split read 0.1769 degrees against 0.1641 for two full copies, with a slightly different Miller network (doc Supply rejection) |
+| psr deck | two copies of hwp_drive and hwp_core in one deck, one on clean rails, simulated clean and rippled; the null is the clean copy across the two runs | the core and the drive are simulated apart and their shifts added: hwp_core, its bridge and chopper driven by kit inverters on the copy's VSS and a copy of the drive's filter, clean and rippled, with a third run at the corners that puts the ripple on a resistor and capacitor beside the core as the null; and hwp_drive into the bridge, clean and rippled, for four windows; reltol 3e-4 with trtol 20 | processor time: the two-copy deck took 35 minutes a corner once the leaves were drawn, and the drive's flip-flops were two thirds of it. At tt and the worst timing the split read 0.1769 degrees against 0.1641 for two full copies, with a slightly different Miller network (doc Supply rejection) |
+| Switch wells | the chopper's and the integrating capacitors' pmos bodies stay on VDD, with a share of 0.004 degrees | on VDDA, with the op-amp and the bias | on VDD their body effect carried 0.025 of 0.035 degrees at ss_cold (Design failures, Switch wells on VDD) |
+| Op-amp's reset gates | driven from VDDA | by an inverter on VDDA inside hwp_rail (RSTA); the integrating capacitors' reset pmos keep RSTB from hwp_top | the inverter sits with the supply it runs from, and hwp_core's ports stay as they were |
 | Op-amp loop load | not stated; the first circuit's benches loaded each output with 2.5 pF | 1 pF a side in opamp_loop, opamp_cmloop and int1_zin | the outputs carry int2's sampling and feed-forward capacitors (0.2 and 0.5 pF) with their switches and wire during the int1 sample; the integrating capacitors' plates are in the drawn cells |
 | int1 settling row | v1's error at the sample after a p = 4 exchange | the virtual grounds' error at the sample against their settled value, with the part of v1 that the bridge still owes printed apart | the exchange throws the virtual grounds by about v1 and the bridge returns the charge it took over its slow pole, which is the bridge's transfer and not an integrator error (see the design failures) |
 | Modulator model | parameters from an open-loop run with a fixed sequence | parameters from block runs in the same bench: the bridge's admittances with the drive's simulated period, the integrator's input impedance and gain (AC), the edge charges and the first window from a transient of the drive, bridge and integrator with a sequence at the balance, the comparator's offset, and the noise from .noise; b and a are the second integrator's and the comparator's design ratios, and no leak is fitted (doc Behavioural model) | a fixed sequence could not separate a leak from the steps at ss_cold (Design failures, Integrator block run confounded its leak) |

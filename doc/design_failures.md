@@ -109,3 +109,15 @@ The first integrator's block run shows that the window after RST's release integ
 ## Supply bench doubled by the decimator
 
 With the decimator the synthesised control grew from 137 kit cells and 34 flip-flops to 401 cells and 99 flip-flops, and the supply deck took 60.4 processor minutes at tt against 28 before, in the same 21.6k time points (signoff sim): each time point cost 2.2 times as much. A deck of the logic alone spent 114 ms a time point. Three changes brought it back: the whole-circuit decks' copy of the control waits four cycles after power-up in place of ten, because the decks start from the DC operating point with RST held, where the wait's purpose (charging the integrating capacitors from VCM_IN) is already met; the bench averages two cycles in place of six; and ngspice's device bypass skips the idle registers, which took a fifth off a logic-only trial and moved its mean current by 0.05 %. The deck then ran in 27.3 processor minutes and read 75.48 uA (logic 2.09 uA), against 75.65 uA (logic 2.19) for the ten-cycle wait and six cycles (signoff sim at tt). The modulator deck, whose wait is shorter too, took 936 to 948 processor seconds a corner with its block runs, against 968 to 1001 with the ten-cycle wait, with the same ones counts at tt and ff_hot, one more at ss_cold (13 against 12) and margins within 3 mV (signoff sim at the three corners, with other runs beside them).
+
+## Supply rejection carried by the op-amp's supply
+
+The drawn core missed supply rejection by up to 14 times: the worst ripple timings read 0.177 degrees at tt, 0.287 at ss_cold and 0.134 at ff_hot (make psr-sweep at b42bd7a), against 0.02. Three changes inside the op-amp each removed the path they aimed at and moved the shift by a few percent (Supply rejection, Before the filtered rail). The op-amp's output pmos gates are AC-coupled to the first stage, which is referenced to VSS, so they cannot follow VDD at 20 MHz, and every current in the op-amp that is referenced to VDD moves the charge exchanged at the reference edges. The ripple is the 40th harmonic of the drive, so each edge meets a fixed ripple phase and the shift is first order: it changed sign with the ripple's delay (ss_cold: +0.289 at 0 ns, -0.207 at 25 ns, ground in antiphase). The op-amp and the bias now run from VDDA, filtered from VDD by hwp_rail (1 kOhm and 272 pF of gate capacitance to VSS). With it the core's share at ss_cold's worst timing fell from 0.289 to 0.035 degrees (scratch run of the psr bench's core deck at 8.33 ns, ground in antiphase, with the bias and the rail from their schematics and the other leaves extracted).
+
+## Switch wells on VDD
+
+With VDDA in place, a sweep of every ripple timing (`signoff sim` of the psr bench with HWP_PSR_SWEEP=1, the three corners, the bias and the rail from their schematics) read 0.0047 degrees at tt and 0.0077 at ff_hot but 0.0330 at ss_cold (8.33 ns, ground in antiphase, core -0.0349). Scratch runs of the core deck at that timing removed one path each: the chopper's and the integrating capacitors' pmos wells moved from VDD to VDDA read -0.0100, their junction areas set to zero with the wells on VDD -0.0363, and the rail's capacitance made 100 times larger -0.0265. The wells carried the shift through the switches' body effect, not through their junctions: at ss_cold the output-side transmission gates have about 0.15 V of overdrive at mid-supply, so the ripple on their bodies moved their resistance, and with it the charge that the virtual grounds pass through the bridge while the op-amp follows each exchange of the integrating capacitors. The wells of both cells now sit on VDDA, and the sweep on the drawn rail and bias read 0.0054, 0.0106 and 0.0059 degrees at tt, ss_cold and ff_hot (the same kind of `signoff sim` sweep, before the commit that holds the change).
+
+## Drive share read from the ripple's start
+
+With the drive's filter slowed to 0.45 MHz, the psr bench's drive deck read 0.0105 degrees at tt (8.33 ns, ground in antiphase) where it had read 0.0023 with the 1.6 MHz filter, and nearly all of it fell in the first of its four windows (4.5 fC against under 0.2 fC in each later one). A pulse source sits at its low level until it starts, so each rippled run had VDD 50 mV low and ground 25 mV off until the ripple began at 5 us, a step of the supplies' mean that the filter, with a time constant of 0.35 to 0.45 us, was still settling when the windows began at 6.08 us. The old filter had settled within that time. Each ripple source now sits at its square's mean until its first edge, and the ripple starts at 2 us; the same scratch drive run read -0.0030 degrees, and starting at 0.2 or 1 us moved it by under 0.0004.

@@ -1,43 +1,86 @@
 # Supply rejection
 
-The psr bench (benches/psr.py) simulates the core and the drive apart and adds their shifts. The core deck holds hwp_core with its reset buffers and int2's load on the copy's rails, its bridge and chopper driven by kit inverters on clean rails, and a reference sequence whose density is the bridge's balance at that corner (from a short bridge run in the same bench). It is simulated clean and rippled, and the core's shift is the change of its mean first-integrator step per cycle, in degrees of bridge phase. At the corners a third run puts the ripple on a resistor and capacitor beside the core, which sits on clean rails; its difference from the clean run is the null, and the bench fails when it exceeds 0.002 degrees. The drive deck holds hwp_drive on the copy's rails into the bridge, whose virtual grounds are held by ammeters; the drive's shift is the change of the bridge charge demodulated by the drive's own retimed reference, at the sequence's density. A mismatch sample keeps its draw across its runs. The ripple is 100 mV peak to peak on VDD and 50 mV on ground, square at 20 MHz with 1 ns edges, delayed by 0, 8.33, 16.67, 25, 33.33 or 41.67 ns against the CLK, with ground in phase or in antiphase. CI runs, at each corner and in each mismatch sample, the timing that the last `make psr-sweep` found worst there (benches/psr/worst.csv); the sweep's results are in the Supply-rejection sweep.
+The specification's ripple, 100 mV peak to peak on VDD and 50 mV on ground, square at 20 MHz with 1 ns edges, is the 40th harmonic of the 500 kHz drive. Every switching edge of the drive and the chopper therefore meets the same ripple phase in every cycle, and the shift of the mean first-integrator charge is first order in the ripple: it changes sign with the ripple's delay against the CLK and adds over the VDD and ground ripple. Three things keep it under the limit of 0.02 degrees.
 
-The specification's limit is 0.02 degrees, and it is not met: psr and psr_mismatch stay in signoff/pending with the figures below.
+| Path | Design | Where |
+|---|---|---|
+| op-amp, bias, switch wells | VDDA, filtered from VDD by 1 kOhm of res_generic_po and 272 pF of nfet_01v8 gate capacitance to VSS (corner near 0.6 MHz); it supplies the op-amp and the bias and carries the wells of the chopper's and the integrating capacitors' pmos switches | hwp_rail, hwp_core |
+| bridge drive and reference | VDRV, filtered from VDD by 3 kOhm and 117 pF to VSS (34 pF of MIM with 83 pF of gate capacitance under it, corner near 0.45 MHz); the retiming flip-flops and the output stages run from it | hwp_drive |
+| bias lines | OTA2 stays on VDD, and its sinks in hwp_bias have a gate of their own, filtered from the op-amp's by a triode nfet and 0.5 pF; the op-amp's reset pmos take their gate from an inverter on VDDA | hwp_bias, hwp_rail |
 
-## Where the shift comes from
+Each filter's capacitor returns to the common VSS. A filter in VSS as well, with its capacitor between local rails, made the shift worse in a scratch run before VDDA was built (-0.070 against 0.015 degrees at tt), because the core's ground then ripples against the bridge's and the drive's.
 
-The split below was made with scratch runs of benches/psr.py at tt, delay 8.33 ns, ground in antiphase, in which only the named part of the rippled copy sat on the rippled rails (HWP_PSR_RIPPLED) or, for the op-amp's groups, one group of the rippled op-amp's devices was moved back to the clean rails. They used the schematic leaves of commit 6334481 with the op-amp as it stood after the reset clamps were added (Miller resistor 14 kOhm, tail of one 53 um and one 34 um device). Each null was under 0.001 degrees.
+## Bench
 
-| Rippled in the rippled copy | Shift (deg) |
+The psr bench (benches/psr.py) simulates the core and the drive apart and adds their shifts. The core deck holds hwp_core with its reset buffers and int2's load on the copy's rails, and the core's wire loads on the same rails. Its bridge and chopper are driven by kit inverters on the copy's VSS and on a VDRV of their own, made by hwp_drive's filter devices (taken from that cell) from the copy's VDD; their input waveforms are referenced to the copy's VSS. The reference sequence has the density of the bridge's balance at that corner, from a short bridge run in the same bench. The deck is simulated clean and rippled, and the core's shift is the change of its mean first-integrator step per cycle, in degrees of bridge phase. At the corners a third run puts the ripple on a resistor and capacitor beside the core, which sits on clean rails; its difference from the clean run is the null, and the bench fails when it exceeds 0.002 degrees. The drive deck holds hwp_drive on the copy's rails into the bridge, whose virtual grounds are held by ammeters; its shift is the change of the bridge charge demodulated by the drive's own retimed reference, at the sequence's density. The core deck's inverters put the drive levels' ripple into the core's share as well, so the sum counts that part twice.
+
+The ripple starts 2 us into the run, about nine time constants of the slowest filter (VDRV at ss_cold) before RST falls, and each ripple source sits at its square's mean until its first edge (Design failures, Drive share read from the ripple's start). It is delayed by 0, 8.33, 16.67, 25, 33.33 or 41.67 ns against the CLK, with ground in phase or in antiphase. CI runs, at each corner and in each mismatch sample, the timing that the last `make psr-sweep` found worst there (benches/psr/worst.csv); every timing's result is in the Supply-rejection sweep. `make psr-whole` runs, at each corner's worst timing, the same split and one deck of hwp_drive and hwp_core together on the copy's rails, and prints the difference.
+
+## Results
+
+`make psr-sweep` at commit 45a2813, on the drawn leaves, found these worst timings (Supply-rejection sweep):
+
+| Corner or sample | Worst timing | Shift (deg) | Core (deg) | Drive (deg) |
+|---|---|---|---|---|
+| tt | 16.67 ns, ground in antiphase | -0.00536 | -0.00336 | -0.00201 |
+| ss_cold | 8.33 ns, ground in phase | -0.01057 | -0.00185 | -0.00872 |
+| ff_hot | 41.67 ns, ground in phase | 0.00585 | 0.00042 | 0.00544 |
+| tt, sample 1 | 41.67 ns, ground in antiphase | 0.00586 | 0.00273 | 0.00312 |
+| tt, sample 2 | 41.67 ns, ground in antiphase | 0.00487 | 0.00266 | 0.00221 |
+| tt, sample 3 | 16.67 ns, ground in antiphase | -0.00947 | -0.00377 | -0.00570 |
+| tt, sample 4 | 16.67 ns, ground in antiphase | -0.00445 | -0.00311 | -0.00135 |
+| tt, sample 5 | 16.67 ns, ground in antiphase | -0.00620 | -0.00295 | -0.00325 |
+
+Every corner and sample meets the limit at every timing, the largest shift being 0.0106 degrees at ss_cold and 0.0095 in the samples. The corners' nulls were 0.00015 (tt), 0.00030 (ss_cold) and 0.00017 (ff_hot) degrees.
+
+`make psr-whole` at commit 45a2813 checked the split at each corner's worst timing against one deck of hwp_drive and hwp_core together on the rippled rails:
+
+| Corner | Timing | Split (deg) | hwp_drive and hwp_core together (deg) |
+|---|---|---|---|
+| tt | 16.67 ns, ground in antiphase | -0.00537 | -0.00423 |
+| ss_cold | 8.33 ns, ground in phase | -0.01057 | -0.00809 |
+| ff_hot | 41.67 ns, ground in phase | 0.00585 | 0.00209 |
+
+The split reads the larger shift at every corner, by 0.0011 to 0.0038 degrees, part of which is the drive levels' ripple that it counts in both decks.
+
+## Where the rest comes from
+
+The split below follows the rest at ss_cold, 8.33 ns, ground in antiphase, where the core's share is largest. Each line is a scratch run of the psr bench's core deck, clean and rippled, with one path removed in a copy and every terminal left on its chip rail; the leaves are the drawn ones of commit 45a2813. Shares taken this way do not add, so they only rank the paths.
+
+| Core deck at ss_cold, 8.33 ns, ground in antiphase | Core shift (deg) |
 |---|---|
-| everything | 0.148 |
-| op-amp alone | 0.156 |
-| op-amp, with its output pmos and their gate resistors on clean rails | 0.059 |
-| op-amp, with its nmos devices on clean rails | 0.064 |
-| op-amp, with its bias reference (xmref, xmnb) and tail (xmtf, xmtc) on clean rails | 0.011 |
-| op-amp, with its tail alone on clean rails | -4.31 |
-| op-amp, with its bias reference alone on clean rails | -1.33 |
-| op-amp, with its common-mode diodes alone on clean rails | -1.37 |
+| as built | -0.00918 |
+| VDD ripple alone | -0.00493 |
+| ground ripple alone | -0.00184 |
+| rail capacitance 100 times larger | -0.00060 |
+| the deck's inverters on an ideal VDRV on the copy's VSS | -0.00777 |
+| op-amp's reset gates from RSTB on VDD, in place of the rail's inverter on VDDA | -0.00698 |
+| OTA2's sinks on the op-amp's bias gate, in place of their own filtered gate | -0.00899 |
+| junction areas of the chopper's and the integrating capacitors' pmos set to zero | -0.00915 |
+| junction areas of their nmos set to zero | -0.00919 |
 
-Moving the bias reference and the tail together to quiet rails brings the op-amp's share under the limit, while moving either alone makes it far worse. Every case that leaves one of them with its gate and source on different rails shifts the phase by a degree or more, of one sign whichever way the ripple enters, so the mechanism is a rectification of the tail's ripple current rather than a linear path. The first circuit's review found a 0.135 degree share for the op-amp and -0.022 for the switches, which is the same picture.
+VDD and ground ripple add to 0.0068 of the 0.0092 together. Through the filter, VDDA still carries nearly all of the core's share: a 100 times larger rail capacitor leaves 0.0006. The core's share, at most 0.0092 degrees over the sweep, stays within the architecture's budget for what now sits on VDDA (op-amp and bias 0.006, switch wells 0.004).
 
-## Attempts
+The drive's share is largest at ss_cold with ground in phase (-0.0087 degrees at 8.33 ns) and reaches -0.0057 in sample 3 at tt, over its budget of 0.005. Scratch runs of the drive deck at that timing read -0.0082 with the ground ripple alone and -0.0020 with the VDD ripple alone, and -0.0118 with VDRV replaced by an ideal source on the copy's VSS, so it is not VDRV's residue that carries it. The DRVP-to-CHOPP delay moves by 44 ps with the ripple there (111 ps is 0.02 degrees); with the CLK buffer on the copy's rails in place of a clean bench supply it moved 20 ps and the share read -0.0068. The share was not reduced further: the sum meets the limit at every timing and sample.
 
-Each attempt changed the op-amp only and was measured as the op-amp-alone split above (same corner, timing and scratch set-up).
+## Attempts on the filtered rail
+
+| Attempt | Change | Worst shift (deg) | Where |
+|---|---|---|---|
+| VDDA | op-amp and bias on hwp_rail, drive filter at 0.45 MHz, OTA2's sinks on their own gate, reset gates on VDDA; bias and rail from their schematics | 0.0330 | ss_cold, 8.33 ns, antiphase |
+| 1 | the chopper's and the integrating capacitors' pmos wells on VDDA (Design failures, Switch wells on VDD); bias and rail drawn | 0.0106 | ss_cold, 8.33 ns, in phase |
+
+The first line is a `signoff sim` sweep of every timing at the three corners (HWP_PSR_SWEEP=1) before the wells moved; the second is make psr-sweep at commit 45a2813. Scratch runs of the core deck at ss_cold, 8.33 ns, ground in antiphase, before the wells moved and with the bias and the rail from their schematics, ranked the paths: the core read -0.0349 as built, -0.0100 with the wells on VDDA, -0.0363 with the wells on VDD but the pmos junction areas set to zero, -0.0265 with a 100 times larger rail capacitor, -0.0297 with an ideal VDRV for the deck's inverters, -0.0330 with the reset buffers on VDDA, -0.0348 with the switches' nmos junction areas set to zero, and -0.0349 with OTA2's diode on VDDA. The wells carried it through the switches' body effect.
+
+## Before the filtered rail
+
+The first drawn core had the op-amp and the bias on VDD, a drive filter at 1.6 MHz, and a psr deck whose drive inverters sat on clean rails and whose wire loads sat on the quiet rails. It read 0.177 degrees at tt, 0.287 at ss_cold and 0.134 at ff_hot at the worst timings of make psr-sweep at b42bd7a, and 0.171 to 0.192 in the five samples. Three attempts changed one path inside the op-amp, measured at tt, 8.33 ns, ground in antiphase, with only the op-amp on the rippled rails:
 
 | Attempt | Change | Shift (deg) |
 |---|---|---|
 | none | op-amp after the reset clamps | 0.156 |
-| 1 | gates of the fixed tail and of the nmos bias feed through 4 MOhm of triode pmos and 1 pF to VDD, so they follow VDD above 40 kHz; with and without 0.45 pF from the cmfb's control node to VDD | 0.164, 0.164 |
-| 1b | as 1, with the cmfb's share of the tail halved | 0.178 (null 0.0126, not resolved) |
-| 2 | tail built from 1 um pmos units at high overdrive, with its own unit diode, so that its drain junctions couple about a sixth of the ripple charge | 0.158 |
-| 3 | tail, its diode and the cmfb diodes on a local supply filtered by an ideal 2 kOhm and 40 pF from VDD (corner 2 MHz) | 0.152 |
-| rejected | 200 fF from each first-stage output to VDD, to hold the second stage's gates at half the ripple | 0.227 |
+| 1 | gates of the fixed tail and of the nmos bias fed through 4 MOhm of triode pmos and 1 pF to VDD | 0.164 |
+| 2 | tail built from 1 um pmos units at high overdrive | 0.158 |
+| 3 | tail, its diode and the cmfb diodes on a local supply filtered by an ideal 2 kOhm and 40 pF | 0.152 |
 
-None of the three changes the shift by more than a few percent, although each removes the path it aimed at. The only configuration that met the limit, the bias reference and tail on clean rails together, is not buildable as it stands: the bias reference also sets the output pmos gates' DC, so a filtered supply for it must also carry the output stage and costs either 50 pF of filter capacitance or the output swing that int1_swing holds. The op-amp kept the unit tail of attempt 2 for its exact current ratios, which also cured the first stage's common-mode error.
-
-## The bench's own accuracy
-
-At tt, delay 8.33 ns, ground in antiphase, on the drawn leaves, the shift was measured four ways with `signoff sim` runs (HWP_PSR_CASE set) while the op-amp's Miller network was being retuned: a deck of two full copies (hwp_drive and hwp_core) at reltol 1e-4, 0.1641 degrees with a null of 0.0004, and the same deck at reltol 3e-4 with trtol 20, 0.1640 with 0.00006, both with 9.6 kOhm and 1.8 pF; one full copy in clean and rippled runs, 0.1622 with 0.0012, with 11 kOhm and 1.8 pF; and the split above, 0.1769 (core 0.1747, drive 0.0023) with 0.0001, with the op-amp as built (11 kOhm, 1.7 pF). The looser tolerances cost nothing, and the split reads about 8 % above the full copies, part of which is the Miller network, on the safe side; it costs about a third of their processor time, which is what fits the CI budget (see the departures).
-
-On the drawn core, `make psr-sweep` at commit b42bd7a found the worst timing at 8.33 ns with ground in antiphase at tt (0.177 degrees) and ff_hot (0.134), and at 0 ns in antiphase at ss_cold (0.287); the five samples at tt read 0.171 to 0.192 at 8.33 ns in antiphase. The corners' nulls were 0.00008, 0.00008 and 0.00003 degrees. Every case of that sweep is in the Supply-rejection sweep, and the figures of CI's worst-timing runs in the sign-off run named in the README. After that sweep the core's clean run lost its zero-amplitude ripple sources, which had cost it two thirds of its time points (Design failures, Sign-off over its processor budget). A `signoff sim` run at tt then read 0.17701 degrees at the worst timing against the sweep's 0.17693 (core 0.17475 against 0.17467, drive 0.00226 unchanged), with a null of 0.00019 degrees, which now also bounds the clean and rippled runs' different time steps. The sweep was not rerun for this: at every corner and sample its worst case stands at least 0.023 degrees above the next, against a change of 0.0001. The bench now takes the bridge's balance, which sets the density of its fixed reference sequence, from the bridge's admittances and the drive's simulated period (Behavioural model) in place of a transient of the drive, bridge and bias; at tt that read mu 0.51568 against 0.51546, the same sequence, and 0.177 degrees with a null of 0.000189 (signoff sim of the psr bench at tt, on the code committed as 9cf5151).
+The split of that time moved single blocks, or groups of the op-amp's devices, onto clean rails. The cases that left a device's gate and source on different rails read -4.31 degrees (the tail alone) and -1.33 (the bias reference alone); they describe a circuit that the chip does not have, in which one device's ground ripples against its neighbours', and the reading of the shift as a rectification of the tail's ripple current drawn from them was wrong. The sweep of that core changed sign with the ripple's delay (ss_cold: +0.289 at 0 ns, -0.207 at 25 ns, ground in antiphase), which a rectification would not do. Scratch runs of the psr bench then gave the op-amp's and the bias's VDD an ideal filter: 0.015 degrees at tt with 1 kOhm and 100 pF, and 0.042 at ss_cold with 1.5 kOhm and 180 pF, which led to hwp_rail.
