@@ -33,14 +33,14 @@ The drawn core (made by doc/plots/plot_layout.py from build/layout/hwp_core.gds)
 
 ## Results
 
-The figures below are from the sign-off run of .ci/run on a clean clone of commit ee90c18 (hacwienphase SIGNOFF OPEN with every open item in signoff/pending, hacwienphase_core SIGNOFF PASS). "Extracted leaves" means that the bench simulated the drawn leaves it holds (of hwp_bridge, hwp_opamp, hwp_chopper, hwp_cint and hwp_bias) from their extraction, with capacitance only, and every other block and kit cell from its schematic; signoff reports such a row as met on the schematic, because part of the deck is schematic. "Model" means the behavioural model, whose parameters come from block runs at the same corner on the extracted leaves. "Assembled core" means the extraction of the whole drawn hwp_core. The [datasheet](doc/datasheet.md) gives the same results for the IP's user, with its curves.
+The psr and psr_mismatch figures are from make psr-sweep at commit 45a2813 (Supply rejection), and int1_swing's from its run at 43646ff. The other figures are from the sign-off run of .ci/run on a clean clone of commit ee90c18, before the filtered rail was built (hacwienphase SIGNOFF OPEN with every open item in signoff/pending, hacwienphase_core SIGNOFF PASS). "Extracted leaves" means that the bench simulated the drawn leaves it holds (of hwp_bridge, hwp_opamp, hwp_chopper, hwp_cint and hwp_bias) from their extraction, with capacitance only, and every other block and kit cell from its schematic; signoff reports such a row as met on the schematic, because part of the deck is schematic. "Model" means the behavioural model, whose parameters come from block runs at the same corner on the extracted leaves. "Assembled core" means the extraction of the whole drawn hwp_core. The [datasheet](doc/datasheet.md) gives the same results for the IP's user, with its curves.
 
 | Row | Limit | Worst | Where | Range | Simulated on | Status |
 |---|---|---|---|---|---|---|
 | opamp_gbw | at least 8 MHz | 9.21 MHz | ss_cold | 9.21 to 19.78 | extracted leaves | met |
 | opamp_pm | at least 55 deg | 58.04 deg | ff_hot | 58.04 to 68.55 | extracted leaves | met |
 | opamp_cm_pm | at least 45 deg | 76.96 deg | ff_hot | 76.96 to 80.66 | extracted leaves | met |
-| int1_swing | at most 6 dB | 4.20 dB | ss_cold | ss_cold only | extracted leaves | met |
+| int1_swing | at most 6 dB | 5.11 dB | ss_cold | ss_cold only | extracted leaves, run at 43646ff | met |
 | int1_zin | at most 1 % | 0.954 % | ss_cold | 0.654 to 0.954 | extracted leaves | met |
 | ota2_pm | at least 55 deg | 89.09 deg | ff_hot | 89.09 to 99.67 | schematic OTA2, int2 and comparator, extracted bias | met |
 | ota2_cm_pm | at least 45 deg | 70.64 deg | ss_cold | 70.64 to 74.11 | schematic OTA2, int2 and comparator, extracted bias | met |
@@ -49,8 +49,8 @@ The figures below are from the sign-off run of .ci/run on a clean clone of commi
 | modulator_ones | at most 2 | 1 | tt | 1, 0 (13 of 13), 0 (24 of 24) | extracted leaves and model | met |
 | modulator_int1_clip | at least 0 mV | 417.9 mV | ss_cold | 417.9 to 516.0 | extracted leaves | met |
 | modulator_int2_clip | at least 0 mV | 370.3 mV | ss_cold | 370.3 to 531.9 | extracted leaves | met |
-| psr | at most 0.02 deg | 0.287 deg | ss_cold | 0.134 to 0.287 | extracted leaves | not met, pending |
-| psr_mismatch | at most 0.02 deg | 0.192 deg | tt, sample 1 | 0.171 to 0.192 | extracted leaves | not met, pending |
+| psr | at most 0.02 deg | 0.0106 deg (psr bench, CLK buffer on a clean supply) | ss_cold | 0.0054 to 0.0106 | extracted leaves, make psr-sweep at 45a2813 | met |
+| psr_mismatch | at most 0.02 deg | 0.0095 deg (psr bench, CLK buffer on a clean supply) | tt, sample 3 | 0.0045 to 0.0095 | extracted leaves, make psr-sweep at 45a2813 | met |
 | resolution_precise | at most 5 mK | 2.27 mK | ss_cold | 1.84 to 2.27 | model | met |
 | resolution_fast | at most 25 mK | 7.87 mK | ss_cold | 6.10 to 7.87 | model | met |
 | supply_current | at most 80 uA | 75.48 uA (logic 2.09) | tt | tt only | extracted leaves, logic as kit cells | met |
@@ -69,12 +69,10 @@ The figures below are from the sign-off run of .ci/run on a clean clone of commi
 
 The assembled core passes DRC and LVS, and the three planted faults (a Miller capacitor drawn too small, a bridge segment on the wrong node, an off-by-one in the conversion's cycle count) were caught in the same run. The fourth, a circuit slip that moves a figure of the model, is not built and stands in signoff/pending. The run took 147.5 processor minutes and 55 minutes of wall time with four benches at a time on 8 cores: modulator 46.0, psr 41.2, supply 27.7, resolution 8.4, the core configuration's benches 9.6, the OpenROAD flow 5.5, inaccuracy 5.4, the rest (builds, layout checks, AC benches, tests, the logic bench and reset test, faults) 3.7.
 
-`signoff run --release` was run on both configurations at commit ee90c18 (the working tree differed from it in documentation only). hacwienphase_core: SIGNOFF PASS. hacwienphase: SIGNOFF FAIL, with these open items, each in signoff/pending:
+`signoff run --release` was run on both configurations at commit ee90c18 (the working tree differed from it in documentation only). hacwienphase_core: SIGNOFF PASS. hacwienphase: SIGNOFF FAIL. psr and psr_mismatch were open in that run, before the filtered rail; they are met now (Supply rejection). The item still open stands in signoff/pending:
 
 | Item | Open because |
 |---|---|
-| spec psr | 0.287 degrees at ss_cold against 0.02; not met after three recorded attempts (Supply rejection) |
-| spec psr_mismatch | 0.192 degrees in sample 1 at tt against 0.02; as psr |
 | goals psr.null_deg | the tool's goals read only row figures, so this goal measures nothing; the psr bench fails above 0.002 degrees itself and read at most 0.000304 (ss_cold) |
 
 The project's own pending items, which the tool does not judge, are the unbuilt planted model fault (fault_model), the stretch row inaccuracy (1.31 C against 0.5 C), and the second integrator's block bench at one crossed corner.

@@ -40,7 +40,7 @@ D = DATA / (N (N + 1) / 2), with N = 5000 or 500, is the share of drive cycles t
 
 ## Results
 
-Every figure below is from the sign-off run of .ci/run on a clean clone of commit ee90c18, at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, slow devices, high resistors and capacitors) and ff_hot (1.98 V, 125 C, fast devices, low resistors and capacitors), and in ten mismatch samples at each corner for the inaccuracy. "Model" figures come from the behavioural model, whose parameters are block simulations at that corner on the drawn blocks' extraction; "transistors" figures from ngspice runs of the whole circuit with the drawn blocks extracted and the rest schematic; "extracted core" from the assembled core's extraction.
+Every figure below but supply rejection is from the sign-off run of .ci/run on a clean clone of commit ee90c18, before the filtered rail was built, at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, slow devices, high resistors and capacitors) and ff_hot (1.98 V, 125 C, fast devices, low resistors and capacitors), and in ten mismatch samples at each corner for the inaccuracy. "Model" figures come from the behavioural model, whose parameters are block simulations at that corner on the drawn blocks' extraction; "transistors" figures from ngspice runs of the whole circuit with the drawn blocks extracted and the rest schematic; "extracted core" from the assembled core's extraction.
 
 | Figure | Limit | tt | Worst | Where | Source |
 |---|---|---|---|---|---|
@@ -51,7 +51,8 @@ Every figure below is from the sign-off run of .ci/run on a clean clone of commi
 | Supply current | at most 80 uA | 75.48 uA (logic 2.09 uA) | | tt only | transistors, the logic as kit cells |
 | Ones over 40 cycles against the model | within 2 | 18 against 19 | 1 | tt | transistors and model |
 | Integrator margins to their linear range | at least 0 mV | 480.6 and 468.8 mV | 417.9 and 370.3 mV | ss_cold | transistors |
-| Supply rejection, 100 mV at 20 MHz | at most 0.02 degrees | 0.177 degrees | 0.287 degrees, not met | ss_cold | transistors |
+| Supply rejection, 100 mV at 20 MHz | at most 0.02 degrees | 0.0054 degrees | 0.0106 degrees, met | ss_cold | transistors (psr bench, CLK buffer on a clean supply) |
+| Supply rejection, five mismatch samples at tt | at most 0.02 degrees | | 0.0095 degrees, met | tt, sample 3 | transistors (psr bench, CLK buffer on a clean supply) |
 | First integrator's loop, unity gain and phase margin | at least 8 MHz and 55 degrees | | 9.12 MHz, 57.96 degrees | ss_cold, ff_hot | extracted core |
 | Integrator input impedance at 500 kHz | at most 1 % of R_WB | | 0.950 % | ss_cold | extracted core |
 | Conversion from a parked drive against a steady one, fast mode | at most 2.5 mK (design review) | 0.82 mK | 1.77 mK | ss_cold | model |
@@ -59,7 +60,7 @@ Every figure below is from the sign-off run of .ci/run on a clean clone of commi
 | Logic bench failures, unknown outputs after reset | 0 | 0, 0 | | | RTL in Icarus |
 | Routing violations, worst setup and hold slack | 0, at least 0 ns | 0, 47.52 ns, 0.226 ns | | slow and fast corners, 5 % derate | stock OpenROAD flow on sky130hd |
 
-Each corner's inaccuracy is the 3 sigma bound of its ten samples about their mean (-0.27 C at tt, 0.98 C at ss_cold, -0.53 C at ff_hot). The analog blocks draw 73.6 uA at tt, 50.9 uA at ss_cold and 118.4 uA at ff_hot in the model's energy runs. A precise conversion takes 1.32 uJ at tt.
+Each corner's inaccuracy is the 3 sigma bound of its ten samples about their mean (-0.27 C at tt, 0.98 C at ss_cold, -0.53 C at ff_hot). The analog blocks draw 73.6 uA at tt, 50.9 uA at ss_cold and 118.4 uA at ff_hot in the model's energy runs. A precise conversion takes 1.32 uJ at tt. The supply-rejection figures are the worst ripple timings of make psr-sweep at commit 45a2813 (Supply rejection), in the psr bench, whose CLK buffer runs from a clean supply, so the clock buffer's ripple-dependent delay is left out of the figure.
 
 ## Curves
 

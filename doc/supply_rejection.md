@@ -31,7 +31,7 @@ The ripple starts 2 us into the run, about nine time constants of the slowest fi
 | tt, sample 4 | 16.67 ns, ground in antiphase | -0.00445 | -0.00311 | -0.00135 |
 | tt, sample 5 | 16.67 ns, ground in antiphase | -0.00620 | -0.00295 | -0.00325 |
 
-Every corner and sample meets the limit at every timing, the largest shift being 0.0106 degrees at ss_cold and 0.0095 in the samples. The corners' nulls were 0.00015 (tt), 0.00030 (ss_cold) and 0.00017 (ff_hot) degrees.
+Every corner and sample meets the limit at every timing, the largest shift being 0.0106 degrees at ss_cold in this bench, whose CLK buffer runs from a clean supply, so the clock buffer's ripple-dependent delay is left out of the figure. The largest in the samples is 0.0095 degrees. The corners' nulls were 0.00015 (tt), 0.00030 (ss_cold) and 0.00017 (ff_hot) degrees.
 
 `make psr-whole` at commit 45a2813 checked the split at each corner's worst timing against one deck of hwp_drive and hwp_core together on the rippled rails:
 
