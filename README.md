@@ -40,7 +40,7 @@ The psr and psr_mismatch figures are from make psr-sweep at commit 45a2813 (Supp
 | opamp_gbw | at least 8 MHz | 9.21 MHz | ss_cold | 9.21 to 19.78 | extracted leaves | met |
 | opamp_pm | at least 55 deg | 58.04 deg | ff_hot | 58.04 to 68.55 | extracted leaves | met |
 | opamp_cm_pm | at least 45 deg | 76.96 deg | ff_hot | 76.96 to 80.66 | extracted leaves | met |
-| int1_swing | at most 6 dB | 5.11 dB | ss_cold | ss_cold only | extracted leaves, run at 43646ff | met |
+| int1_swing | at most 6 dB | 5.11 dB | ss_cold | ss_cold only | extracted leaves | met |
 | int1_zin | at most 1 % | 0.954 % | ss_cold | 0.654 to 0.954 | extracted leaves | met |
 | ota2_pm | at least 55 deg | 89.09 deg | ff_hot | 89.09 to 99.67 | schematic OTA2, int2 and comparator, extracted bias | met |
 | ota2_cm_pm | at least 45 deg | 70.64 deg | ss_cold | 70.64 to 74.11 | schematic OTA2, int2 and comparator, extracted bias | met |
@@ -49,8 +49,8 @@ The psr and psr_mismatch figures are from make psr-sweep at commit 45a2813 (Supp
 | modulator_ones | at most 2 | 1 | tt | 1, 0 (13 of 13), 0 (24 of 24) | extracted leaves and model | met |
 | modulator_int1_clip | at least 0 mV | 417.9 mV | ss_cold | 417.9 to 516.0 | extracted leaves | met |
 | modulator_int2_clip | at least 0 mV | 370.3 mV | ss_cold | 370.3 to 531.9 | extracted leaves | met |
-| psr | at most 0.02 deg | 0.0106 deg (psr bench, CLK buffer on a clean supply) | ss_cold | 0.0054 to 0.0106 | extracted leaves, make psr-sweep at 45a2813 | met |
-| psr_mismatch | at most 0.02 deg | 0.0095 deg (psr bench, CLK buffer on a clean supply) | tt, sample 3 | 0.0045 to 0.0095 | extracted leaves, make psr-sweep at 45a2813 | met |
+| psr | at most 0.02 deg | 0.0106 deg (psr bench, CLK buffer on a clean supply) | ss_cold | 0.0054 to 0.0106 | extracted leaves | met |
+| psr_mismatch | at most 0.02 deg | 0.0095 deg (psr bench, CLK buffer on a clean supply) | tt, sample 3 | 0.0045 to 0.0095 | extracted leaves | met |
 | resolution_precise | at most 5 mK | 2.27 mK | ss_cold | 1.84 to 2.27 | model | met |
 | resolution_fast | at most 25 mK | 7.87 mK | ss_cold | 6.10 to 7.87 | model | met |
 | supply_current | at most 80 uA | 75.48 uA (logic 2.09) | tt | tt only | extracted leaves, logic as kit cells | met |
@@ -75,7 +75,7 @@ The assembled core passes DRC and LVS, and the three planted faults (a Miller ca
 |---|---|
 | goals psr.null_deg | the tool's goals read only row figures, so this goal measures nothing; the psr bench fails above 0.002 degrees itself and read at most 0.000304 (ss_cold) |
 
-The project's own pending items, which the tool does not judge, are the unbuilt planted model fault (fault_model), the stretch row inaccuracy (1.31 C against 0.5 C), and the second integrator's block bench at one crossed corner.
+The project's own pending items, which the tool does not judge, are the unbuilt planted model fault (fault_model), the stretch row inaccuracy (1.31 C against 0.5 C), the second integrator's block bench at one crossed corner, and int1_swing at two crossed corners, 6.01 dB at ss_hot and 9.34 dB at ff_hot_passives_high against 6 in make crossed-corners at 43646ff (Crossed corners).
 
 ![Modulator at tt](doc/plots/modulator_tt.png)
 

@@ -51,8 +51,8 @@ Every figure below but supply rejection is from the sign-off run of .ci/run on a
 | Supply current | at most 80 uA | 75.48 uA (logic 2.09 uA) | | tt only | transistors, the logic as kit cells |
 | Ones over 40 cycles against the model | within 2 | 18 against 19 | 1 | tt | transistors and model |
 | Integrator margins to their linear range | at least 0 mV | 480.6 and 468.8 mV | 417.9 and 370.3 mV | ss_cold | transistors |
-| Supply rejection, 100 mV at 20 MHz | at most 0.02 degrees | 0.0054 degrees | 0.0106 degrees, met | ss_cold | transistors (psr bench, CLK buffer on a clean supply) |
-| Supply rejection, five mismatch samples at tt | at most 0.02 degrees | | 0.0095 degrees, met | tt, sample 3 | transistors (psr bench, CLK buffer on a clean supply) |
+| Supply rejection, 100 mV at 20 MHz | at most 0.02 degrees | 0.0054 degrees | 0.0106 degrees, met | ss_cold | drawn blocks extracted, core and drive simulated apart (psr bench) |
+| Supply rejection, five mismatch samples at tt | at most 0.02 degrees | | 0.0095 degrees, met | tt, sample 3 | drawn blocks extracted, core and drive simulated apart (psr bench) |
 | First integrator's loop, unity gain and phase margin | at least 8 MHz and 55 degrees | | 9.12 MHz, 57.96 degrees | ss_cold, ff_hot | extracted core |
 | Integrator input impedance at 500 kHz | at most 1 % of R_WB | | 0.950 % | ss_cold | extracted core |
 | Conversion from a parked drive against a steady one, fast mode | at most 2.5 mK (design review) | 0.82 mK | 1.77 mK | ss_cold | model |
